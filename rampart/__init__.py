@@ -1,0 +1,1 @@
+# scl-rampart
