@@ -2,6 +2,7 @@
 * Y = A, Y_N = !A. One input pair on a 10 nA tail, two bulk-drain PMOS loads.
 
 .subckt rampart_buf_1 A A_N Y Y_N VBN VBP VDD VSS
+*.PININFO A:I A_N:I Y:O Y_N:O VBN:I VBP:I VDD:B VSS:B
 * input pair
 XM1 Y_N A T VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XM2 Y A_N T VSS sg13_hv_nmos w=1u l=1u ng=1 m=1

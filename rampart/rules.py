@@ -25,6 +25,12 @@ THICK_VARIANTS = {"NW.c": "NW.c1", "NW.d": "NW.d1", "NW.e": "NW.e1", "NW.f": "NW
                   "Gat.a": "Gat.a3", "pSD.i": "pSD.i1", "pSD.j": "pSD.j1"}
 
 
+# Operating point of the plan, stated once; the supply of each corner is in the locked limits
+TAIL_CURRENT = 10e-9
+SWING = 0.300
+LIMITS_FILE = Path(__file__).resolve().parents[1] / "signoff" / "rampart.limits.toml"
+
+
 class RuleError(Exception):
     """A kit file is missing or garbled, or a rule is unknown."""
 
@@ -215,6 +221,30 @@ class RuleTable:
                            band_bottom=band_bottom, band_top=band_top,
                            island_inset=island_inset, island_spacing=k("NW.b1"),
                            pin_width=0.30)
+
+
+def corners(limits_file=LIMITS_FILE):
+    """Return the corners of the locked limits file as a list of dicts."""
+    import tomllib
+
+    path = Path(limits_file)
+    if not path.is_file():
+        raise RuleError(f"limits file not found: {path}")
+    try:
+        found = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"limits file {path} is garbled: {error}") from error
+    if not found:
+        raise RuleError(f"limits file {path} names no corner")
+    return found
+
+
+def typical_supply(limits_file=LIMITS_FILE):
+    """Return VDD of the typical corner at 27 C, from the locked limits."""
+    for corner in corners(limits_file):
+        if corner.get("process") == "tt" and corner.get("temp") == 27:
+            return float(corner["vdd"])
+    raise RuleError(f"limits file {limits_file} has no tt corner at 27 C")
 
 
 @lru_cache(maxsize=None)
