@@ -25,6 +25,10 @@ THICK_VARIANTS = {"NW.c": "NW.c1", "NW.d": "NW.d1", "NW.e": "NW.e1", "NW.f": "NW
                   "Gat.a": "Gat.a3", "pSD.i": "pSD.i1", "pSD.j": "pSD.j1"}
 
 
+# Load of every stage, at least 0.3 by 4 um (R7)
+LOAD_WIDTH = 0.30
+LOAD_LENGTH = 4.00
+
 # Operating point of the plan, stated once; the supply of each corner is in the locked limits
 TAIL_CURRENT = 10e-9
 SWING = 0.300
@@ -146,6 +150,7 @@ class RowTemplate:
     site_width: float
     height: float
     rail_width: float
+    vdd_via_y: float
     vss_rail_width: float
     oxide_overhang: float
     ring_width: float
@@ -175,14 +180,33 @@ class RuleTable:
 
     def __init__(self, kit=None):
         self.kit = kit or KitRules()
-        self.row = self._row_template()
         self.hardening = Hardening(guard_ring_width=0.48, ring_contact_pitch=1.0, pair_spacing=2.0)
+        self.row = self._row_template()
 
     def __call__(self, name, thick=True):
         return self.kit.value(name, thick)
 
     def layer(self, name):
         return self.kit.layer(name)
+
+    def load_island(self, width, length):
+        """Return the NWell island's (width, height) around one load of the given size.
+
+        The load's gate runs along x, its contacts sit Cnt.f from the gate,
+        pSD encloses the gate by pSD.i1 and the active by pSD.c, the ring
+        clears pSD by pSD.d1, and the gate contact's Metal1 clears the ring's
+        strap by M1.e.
+        """
+        k = self.kit.value
+        contacted = k("Cnt.f") + k("Cnt.a") + k("Cnt.c")
+        implant_side = max(k("pSD.c"), k("pSD.i") - contacted)
+        inner_width = 2 * (implant_side + k("pSD.d1")) + 2 * contacted + length
+        below = k("pSD.i") + k("pSD.d1")
+        pad_poly = k("Cnt.e") + k("Cnt.a") + k("Cnt.d")
+        pad_metal = k("Cnt.e") + k("Cnt.a") + k("M1.c1")
+        above = max(below, pad_poly + k("Gat.d"), pad_metal + k("M1.e"))
+        frame = 2 * (self.hardening.guard_ring_width + k("NW.e"))
+        return grid_snap(inner_width + frame), grid_snap(below + width + above + frame)
 
     def _row_template(self):
         k = self.kit.value
@@ -199,21 +223,25 @@ class RuleTable:
         # Strap the ring's bottom side with a VSS rail as wide as two rings
         vss_rail_width = 2 * ring_width
 
+        # Keep the VDD vias of two flipped rows V1.b apart, and the rail wide enough to land them
+        vdd_via_y = grid_snap(height - (k("V1.b") + k("V1.a")) / 2 - 0.01)
+        rail_width = 2 * grid_snap(height - vdd_via_y + k("V1.a") / 2 + k("V1.c1"))
+
         # Space the top ring's VSS strap from the VDD rail
-        rail_width = 0.60
         top_ring_top = height - rail_width / 2 - k("M1.e")
         top_ring_bottom = grid_snap(top_ring_top - ring_width)
 
         # Keep the islands NW.f1 from the ring
         island_inset = grid_snap(ring_inset + ring_width + k("NW.f"))
         band_top = grid_snap(top_ring_bottom - k("NW.f"))
-        band_bottom = 7.20
+        band_bottom = grid_snap(band_top - self.load_island(LOAD_WIDTH, LOAD_LENGTH)[1])
 
-        # Put both bias tracks below the band
+        # Put both bias tracks below the band, M2.e apart
         track_width = 0.40
         vbp_track_y = 6.72
-        vbn_track_y = 6.09
+        vbn_track_y = 6.05
         return RowTemplate(site_width=site_width, height=height, rail_width=rail_width,
+                           vdd_via_y=vdd_via_y,
                            vss_rail_width=vss_rail_width, oxide_overhang=oxide_overhang,
                            ring_width=ring_width, ring_inset=ring_inset,
                            top_ring_bottom=top_ring_bottom, track_width=track_width,

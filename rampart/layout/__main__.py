@@ -8,6 +8,9 @@ from rampart.layout.cells import GENERATORS
 
 
 def main(arguments):
+    if arguments == ["--list"]:
+        print(" ".join(sorted(GENERATORS)))
+        return 0
     output = Path("build/gds")
     output.mkdir(parents=True, exist_ok=True)
     names = arguments or sorted(GENERATORS)

@@ -3,12 +3,10 @@
 
 from dataclasses import dataclass
 
-from rampart.layout.devices import Device, draw_mos, gate_pad_reach, source_drain_length
+from rampart.layout.devices import Device, draw_mos, source_drain_length
 from rampart.layout.draw import Box, snap
 from rampart.layout.row import Island, draw_island
-
-LOAD_WIDTH = 0.30
-LOAD_LENGTH = 4.00
+from rampart.rules import LOAD_LENGTH, LOAD_WIDTH
 
 
 @dataclass
@@ -21,16 +19,7 @@ class Load:
 
 def load_island_size(rules, width=LOAD_WIDTH, length=LOAD_LENGTH):
     """Return the NWell island's (width, height) for a load of the given size."""
-    sd = source_drain_length(rules)
-    reach = gate_pad_reach(rules)
-    psd_side = max(rules("pSD.c"), rules("pSD.i") - sd)
-    inner_width = 2 * (psd_side + rules("pSD.d1")) + 2 * sd + length
-    below = rules("pSD.i") + rules("pSD.d1")
-    pad_metal = rules("Cnt.e") + rules("Cnt.a") + rules("M1.c1")
-    above = max(rules("pSD.i") + rules("pSD.d1"), reach + rules("Gat.d"), pad_metal + rules("M1.e"))
-    inner_height = below + width + above
-    frame = 2 * (rules.hardening.guard_ring_width + rules("NW.e"))
-    return snap(inner_width + frame), snap(inner_height + frame)
+    return rules.load_island(width, length)
 
 
 def draw_load(canvas, name, well_left, well_bottom, vdd_top, vbp_track_top,

@@ -31,7 +31,7 @@ def build():
     first = snap(centre - spacing / 2 - island_width)
     second = snap(centre + spacing / 2)
     well_bottom = snap(row.band_top - island_height)
-    vdd_via = snap(row.height - row.rail_width / 2 + 0.15)
+    vdd_via = row.vdd_via_y
     vbp_top = row.vbp_track_y + row.track_width / 2
     load_negative = draw_load(canvas, "XM4", first, well_bottom, vdd_via, vbp_top,
                               devices["XM4"].width, devices["XM4"].length)

@@ -1,0 +1,50 @@
+# scl-rampart build and test
+
+PYTHON ?= python3
+CELLS := $(shell $(PYTHON) -m rampart.layout --list)
+STAMP = @date +%s > build/.stage
+ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
+
+.PHONY: all gds magic islands lef test pytest signoff clean
+
+all: lef islands
+
+build:
+	mkdir -p build
+
+# Layout of every row cell
+gds: | build
+	$(PYTHON) -m rampart.layout $(CELLS)
+
+# Magic's netlists, with the project's islands left out
+magic: gds
+	signoff extract signoff/rampart.toml -D islands= --to build/magic $(CELLS)
+
+# Island capacitance added (R6)
+islands: magic
+	$(PYTHON) -m rampart.extract $(CELLS)
+
+# Abstracts, refreshed in lef/ only when both are written
+lef: gds
+	$(PYTHON) -m rampart.lef --out build/lef $(CELLS)
+	cp build/lef/rampart.lef lef/.rampart.lef.part
+	cp build/lef/rampart_site.lef lef/.rampart_site.lef.part
+	mv lef/.rampart.lef.part lef/rampart.lef
+	mv lef/.rampart_site.lef.part lef/rampart_site.lef
+
+test: all
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+
+pytest: | build
+	$(STAMP)
+	$(PYTHON) -m pytest
+	$(call ELAPSED,pytest)
+
+signoff: | build
+	$(STAMP)
+	signoff run signoff/rampart.toml
+	$(call ELAPSED,sign-off)
+
+clean:
+	rm -rf build

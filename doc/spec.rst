@@ -1,0 +1,115 @@
+Specification
+=============
+
+This page gives the operating point of scl-rampart, the limits it is signed off against with the reason for each, and the row template that every cell is drawn on. The limits themselves live in ``signoff/rampart.limits.toml``, which is locked. Where this page repeats a number from that file, the file is the one that counts.
+
+Design
+------
+
+Every signal is a pair of rails, for example ``A`` and ``A_N``. A stage steers one tail current between two loads. The rail on the conducting side sits one swing below VDD and the other rail sits near VDD. Inversion is an exchange of rails, so every cell gives both outputs.
+
+Each load is an ``sg13_hv_pmos`` with its gate on ``VBP`` and its bulk tied to its drain (the reference thesis, "Understanding sub-threshold source coupled logic for ultra-low power application", section 5.2). Because each load needs its own well, it sits in an NWell island of its own, closed by an ntap1 ring on the output net. Each tail is an ``sg13_hv_nmos`` with its gate on ``VBN``. The replica-bias block ``rampart_bias`` sets ``VBN`` from a 10 nA reference and moves ``VBP`` until a replica stage swings by the reference swing (the companion paper by Moniruzzaman, Nipun and Roy, section 2.1).
+
+Operating point
+---------------
+
+=========================  ==============================================  ==========================================
+Quantity                   Value                                           Where it is stated
+=========================  ==============================================  ==========================================
+Supply VDD                 1.20 V at tt, 1.08 V at ss                      the corners of the locked limits
+Tail current of a stage    10 nA                                           ``rampart.rules.TAIL_CURRENT``
+Nominal swing              300 mV                                          ``rampart.rules.SWING``
+Low level                  at most VDD - 0.28 V                            ``levels`` in ``signoff/rampart.toml``
+High level                 at least VDD - 0.02 V                           ``levels`` in ``signoff/rampart.toml``
+Stages on one bias block   64 at most                                      the loop rows of the locked limits
+=========================  ==============================================  ==========================================
+
+The sign-off drives every input at exactly the accepted output levels, VDD - 0.28 V and VDD - 0.02 V, so a cell that passes also passes behind another cell that passes (design finding R3).
+
+Corners
+-------
+
+The library is signed off at tt with VDD at 1.20 V and at ss with VDD at 1.08 V, each at -40, 27 and 125 C, with the hv models of ``cornerMOShv``. The bias block is also run on ff, sf and fs at -40 and 125 C, because the loop's range is hardest on fast PMOS when hot.
+
+Limits and their reasons
+------------------------
+
+============================================  ====================  =================================================================
+Row                                           Limit                 Reason
+============================================  ====================  =================================================================
+Swing of each central logic cell              270 to 330 mV         4 n UT is 195 mV at 125 C, so 270 mV keeps the next pair fully switched with margin, and 330 mV keeps the loads out of strong conduction
+High level with the island diodes, at 125 C   at least VDD - 20 mV  the island's leakage must not pull the high rail into the band that the next stage reads (R6)
+Drain-source voltage of the lower device      at least 3 UT         below about 3 UT the lower device leaves saturation and the stack starves (R1)
+Supply current of one stage                   8 to 12 nA            the tail is mirrored 1:1 from 10 nA, and a stage's current is the library's power figure
+Bias block's own current, IREF aside          at most 150 nA        the bias block serves up to 64 stages, so it costs at most a quarter of a full row
+VDD - VBP                                     at least 0.30 V       a folded-cascode output stops about 0.27 V below VDD (R7)
+Phase margin with 0 and with 64 stages        at least 45 degrees   the loop must settle without ringing with an empty and a full row (R2)
+Settling from power-up                        at most 1 ms          slow control logic may start 1 ms after its supply
+Swing over 30 mismatch samples at tt          270 to 330 mV         a stretch goal, printed and not gating
+============================================  ====================  =================================================================
+
+Row template
+------------
+
+A row is one site high. Every cell is a whole number of sites wide, and cells abut on both sides and in both flips. Coordinates are from the cell's lower left corner, in um. The kit's values come from its own rule file through ``rampart/rules.py``, which takes the thick-oxide variant wherever the kit has two (R12). The numbers below are those of the rule table as built by ``python -m rampart.layout``.
+
+==============================  ==========================================  =====================================================================
+Feature                         Value                                       Reason
+==============================  ==========================================  =====================================================================
+Site ``rampart_site``           1.44 wide, 12.60 high                       three Metal2 pitches, the least that holds a closed ring (R8), and thirty Metal1 pitches
+Substrate ring                  ptap1, 0.48 wide, on the left, right and    a closed ring in a one-site filler leaves a hole of 0.48, more than Act.b, and abutted rings merge
+                                bottom edges
+Top side of the ring            ptap1 from 11.60 to 12.08                   its VSS strap keeps M1.e (0.22) from the VDD rail
+Ring contacts                   at a pitch of 0.34, strapped in Metal1      within the hardening rule's 1.0 um
+VSS rail                        Metal1, 0.96 wide, centred on the bottom    it straps the bottom side of the ring and of the flipped row below
+                                edge
+VDD rail                        Metal1, 0.60 wide, centred on the top edge  the plan's rail, kept clear of the ring's top strap
+ThickGateOx                     the cell grown by 0.27 on every side        TGO.a holds the edge rings, and the oxide merges with every neighbour
+pSD                             over the ring, 0.03 beyond its active,      pSD.c1, so pSD meets the neighbour's at the side and bottom edges
+                                from -0.03 to 12.11 at the side edges
+VBN track                       Metal2, 0.40 wide, centred at y = 6.05      below the NWell band, so that no load's source or gate crosses it
+VBP track                       Metal2, 0.40 wide, centred at y = 6.72      0.27 above VBN, more than M2.e (0.24) for wide lines
+NWell band                      from y = 7.48 to 10.98                      NW.f1 (0.62) below the top ring, and one load island high
+Load island                     7.30 wide, 3.50 high, for a 0.3 by 4 um     the ring, NW.e1 (0.62), pSD.i1 (0.40) around the gate and M1.e to the
+                                load                                        gate contact
+Island inset                    at least 1.10 from the side edges           the 0.48 ring and NW.f1 (0.62), so abutted islands keep more than NW.b1
+Island spacing                  at least 1.80                               NW.b1, since the islands of one cell are on different nets
+Pins                            Metal1 pads at least 0.32 wide, centred on  the router reaches them through Metal2 below the tracks, or Metal3
+                                a Metal2 track, below y = 5.50
+Metal2 routing tracks           x = 0.24 + 0.48 k                           half a pitch from the cell edge, so that flipped and abutted cells agree
+==============================  ==========================================  =====================================================================
+
+Hardening rules
+---------------
+
+================================  ======================================================================================
+Rule                              Value
+================================  ======================================================================================
+Guard-ring width                  at least 0.48 um of ptap1 or ntap1 active
+Ring continuity                   one closed ptap1 loop around every device, one closed ntap1 loop in each island, with contacts at a pitch of at most 1.0 um, strapped in Metal1
+Pair spacing                      the drain diffusions of the two halves of a differential pair at least 2.0 um apart
+================================  ======================================================================================
+
+Cells
+-----
+
+=================  =====  ========================================================================
+Cell               Sites  Content
+=================  =====  ========================================================================
+``rampart_buf_1``  14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
+``rampart_end``    2      row end, with via stacks that take VBN and VBP up to Metal4 straps
+``rampart_fill_1`` 1      filler, with a closed ring
+=================  =====  ========================================================================
+
+Ports
+-----
+
+=========  =========  ===============================================================
+Port       Direction  Meaning
+=========  =========  ===============================================================
+A, A_N     input      the input pair, at the logic levels above
+Y, Y_N     output     the output pair, Y_N the inverse of Y
+VBN        input      the tail bias, from ``rampart_bias``, on the row's Metal2 track
+VBP        input      the load bias, from ``rampart_bias``, on the row's Metal2 track
+VDD, VSS   inout      the rails
+=========  =========  ===============================================================
