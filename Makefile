@@ -5,7 +5,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands lef test pytest signoff clean
+.PHONY: all gds magic islands lef test pytest signoff clean lock
 
 all: lef islands
 
@@ -48,3 +48,7 @@ signoff: | build
 
 clean:
 	rm -rf build
+
+# Copy the locked limits, which signoff run compares with the lock itself
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
