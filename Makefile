@@ -5,7 +5,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands lef test pytest signoff clean lock
+.PHONY: all gds magic islands lef test pytest signoff clean lock review
 
 all: lef islands
 
@@ -52,3 +52,13 @@ clean:
 # Copy the locked limits, which signoff run compares with the lock itself
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Cases of the second review, on BUF with an ideal VBP and a 10 nA mirror for VBN
+review: islands
+	mkdir -p build/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	cd build/review && for deck in s1_rails s3_vbp_step; do \
+	  echo "review: $$deck"; \
+	  PDK=ihp-sg13g2 ngspice -b ../../benches/review/$$deck.sp > $$deck.out 2>&1 || exit 1; \
+	  grep -E "^[a-z_()-]+.* = " $$deck.out; \
+	done

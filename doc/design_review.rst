@@ -91,7 +91,12 @@ The first review worked each case with short ngspice runs on the kit's hv models
 Second review
 -------------
 
-The second review read the plan and the specification without simulating. Each case below held for the plan as read. None of the parts it names is built yet, so each rule is written into this page and the case stands in ``signoff/pending``.
+The second review read the plan and the specification without simulating. Each case below held for the plan. Two of them were run on the extracted ``rampart_buf_1`` with a 10 nA mirror for VBN and VBP set for a 300 mV swing in place of the bias block, by ``make review`` (the decks are in ``benches/review/``):
+
+- S1, ``s1_rails.sp`` at tt and 27 C, with 10 fF on Y and 100 fF on Y_N: Y reaches half swing 1.13 us after the input edge, when Y_N has fallen by only 84 mV, and the rails cross 0.50 us later.
+- S3, ``s3_vbp_step.sp`` at tt and 125 C: the swing is 300 mV at VBP = 0.833 V and 27 mV with VBP 0.3 V lower.
+
+None of the parts that the cases name is built yet, so each rule is written into this page and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

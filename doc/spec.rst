@@ -59,17 +59,17 @@ Feature                         Value                                       Reas
 Site ``rampart_site``           1.44 wide, 12.60 high                       three Metal2 pitches, the least that holds a closed ring (R8), and thirty Metal1 pitches
 Substrate ring                  ptap1, 0.48 wide, on the left, right and    a closed ring in a one-site filler leaves a hole of 0.48, more than Act.b, and abutted rings merge
                                 bottom edges
-Top side of the ring            ptap1 from 11.60 to 12.08                   its VSS strap keeps M1.e (0.22) from the VDD rail
+Top side of the ring            ptap1 from 11.54 to 12.02                   its VSS strap keeps M1.e (0.22) from the VDD rail
 Ring contacts                   at a pitch of 0.34, strapped in Metal1      within the hardening rule's 1.0 um
 VSS rail                        Metal1, 0.96 wide, centred on the bottom    it straps the bottom side of the ring and of the flipped row below
                                 edge
-VDD rail                        Metal1, 0.60 wide, centred on the top edge  the plan's rail, kept clear of the ring's top strap
+VDD rail                        Metal1, 0.72 wide, centred on the top edge  it lands the loads' VDD vias at y = 12.385, where the flipped row's vias keep V1.b
 ThickGateOx                     the cell grown by 0.27 on every side        TGO.a holds the edge rings, and the oxide merges with every neighbour
 pSD                             over the ring, 0.03 beyond its active,      pSD.c1, so pSD meets the neighbour's at the side and bottom edges
-                                from -0.03 to 12.11 at the side edges
+                                from -0.03 to 12.05 at the side edges
 VBN track                       Metal2, 0.40 wide, centred at y = 6.05      below the NWell band, so that no load's source or gate crosses it
 VBP track                       Metal2, 0.40 wide, centred at y = 6.72      0.27 above VBN, more than M2.e (0.24) for wide lines
-NWell band                      from y = 7.48 to 10.98                      NW.f1 (0.62) below the top ring, and one load island high
+NWell band                      from y = 7.42 to 10.92                      NW.f1 (0.62) below the top ring, and one load island high
 Load island                     7.30 wide, 3.50 high, for a 0.3 by 4 um     the ring, NW.e1 (0.62), pSD.i1 (0.40) around the gate and M1.e to the
                                 load                                        gate contact
 Island inset                    at least 1.10 from the side edges           the 0.48 ring and NW.f1 (0.62), so abutted islands keep more than NW.b1
@@ -93,13 +93,13 @@ Pair spacing                      the drain diffusions of the two halves of a di
 Cells
 -----
 
-=================  =====  ========================================================================
-Cell               Sites  Content
-=================  =====  ========================================================================
-``rampart_buf_1``  14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
-``rampart_end``    2      row end, with via stacks that take VBN and VBP up to Metal4 straps
-``rampart_fill_1`` 1      filler, with a closed ring
-=================  =====  ========================================================================
+==================  =====  ========================================================================
+Cell                Sites  Content
+==================  =====  ========================================================================
+``rampart_buf_1``   14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
+``rampart_end``     2      row end, with via stacks that take VBN and VBP up to Metal4 straps
+``rampart_fill_1``  1      filler, with a closed ring
+==================  =====  ========================================================================
 
 Ports
 -----
