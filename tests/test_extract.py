@@ -4,34 +4,18 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from support import CASES, CELLS, ROOT, run
 
 from rampart import extract
 from rampart.rules import SWING, kit_root, table, typical_supply
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["rampart_buf_1", "rampart_end", "rampart_fill_1"]
 BUF = "rampart_buf_1"
 CAPACITOR = re.compile(r"^(Cisland_\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-
-
-def run(command, folder=ROOT, environment=None):
-    """Run a command, print it and its output, and return the result."""
-    print(f"running: {' '.join(str(word) for word in command)}")
-    result = subprocess.run([str(word) for word in command], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    if result.stdout:
-        print(result.stdout.rstrip())
-    if result.stderr:
-        print(result.stderr.rstrip())
-    print(f"exit status {result.returncode}")
-    return result
 
 
 def run_extract(*arguments):

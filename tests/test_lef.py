@@ -3,33 +3,16 @@
 
 import re
 import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
+from support import CASES, CELLS, run
 
 from rampart.layout.cells import GENERATORS
 from rampart.rules import table
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["rampart_buf_1", "rampart_end", "rampart_fill_1"]
 BUF = "rampart_buf_1"
-
-
-def run(command, folder=ROOT):
-    """Run a command, print it and its output, and return the result."""
-    print(f"running: {' '.join(str(word) for word in command)}")
-    result = subprocess.run([str(word) for word in command], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    if result.stdout:
-        print(result.stdout.rstrip())
-    if result.stderr:
-        print(result.stderr.rstrip())
-    print(f"exit status {result.returncode}")
-    return result
 
 
 def run_lef(*arguments):

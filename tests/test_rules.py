@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import klayout.rdb as rdb
