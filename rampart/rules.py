@@ -163,7 +163,6 @@ class RowTemplate:
     band_top: float
     island_inset: float
     island_spacing: float
-    pin_width: float
 
 
 @dataclass(frozen=True)
@@ -247,8 +246,7 @@ class RuleTable:
                            top_ring_bottom=top_ring_bottom, track_width=track_width,
                            vbn_track_y=vbn_track_y, vbp_track_y=vbp_track_y,
                            band_bottom=band_bottom, band_top=band_top,
-                           island_inset=island_inset, island_spacing=k("NW.b1"),
-                           pin_width=0.30)
+                           island_inset=island_inset, island_spacing=k("NW.b1"))
 
 
 def corners(limits_file=LIMITS_FILE):

@@ -1,7 +1,7 @@
 # rampart_buf_1 layout
 """One input pair on a tail, and two loads in their islands."""
 
-from rampart.layout.devices import draw_mos
+from rampart.layout.devices import draw_mos, source_drain_length
 from rampart.layout.draw import Box, Canvas, snap
 from rampart.layout.row import draw_row_frame
 from rampart.layout.stage import draw_load, load_island_size
@@ -24,6 +24,7 @@ def build():
     devices = read_devices(NAME)
     cell, ring_inner, vss, vdd = draw_row_frame(canvas, SITES)
     centre = cell.centre_x
+    contacted = source_drain_length(rules)
 
     # Loads
     island_width, island_height = load_island_size(rules, devices["XM4"].width, devices["XM4"].length)
@@ -41,9 +42,9 @@ def build():
     # Tail
     tail = devices["XM3"]
     tail_bottom = 1.40
-    tail_length = 0.34 * 2 + tail.length
+    tail_length = 2 * contacted + tail.length
     tail_left = snap(centre - tail_length / 2)
-    gate_left = tail_left + 0.34
+    gate_left = tail_left + contacted
     tail_device = draw_mos(canvas, "XM3", "nmos", tail_left, tail_bottom, tail.width, tail.length,
                            pad="top", pad_span=(gate_left + 0.25, gate_left + tail.length - 0.25))
 
@@ -60,12 +61,12 @@ def build():
     # Input pair
     pair_bottom = 3.50
     pair = devices["XM1"]
-    pair_length = 0.34 * 2 + pair.length
+    pair_length = 2 * contacted + pair.length
     shared_x = tail_device.right.centre_x
     negative_left = snap(shared_x - 0.15 - pair_length - 2.18)
     positive_left = snap(shared_x - 0.15)
-    left_gate = negative_left + 0.34
-    right_gate = positive_left + 0.34
+    left_gate = negative_left + contacted
+    right_gate = positive_left + contacted
     negative = draw_mos(canvas, "XM1", "nmos", negative_left, pair_bottom, pair.width, pair.length,
                         pad="top", pad_span=(left_gate + 0.25, left_gate + pair.length - 0.25))
     positive = draw_mos(canvas, "XM2", "nmos", positive_left, pair_bottom, pair.width,
