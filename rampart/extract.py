@@ -13,7 +13,7 @@ import math
 import operator
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -473,6 +473,25 @@ def read_islands(path, cell):
 
 # Netlist with islands
 
+def spell_nets(netlist, islands):
+    """Return the islands with each net spelt as in the netlist, which may differ in case.
+
+    ngspice and Magic take net names without regard to case, and the
+    sign-off's extraction writes internal nets in lower case.
+    """
+    spellings = {}
+    for net in netlist.nets:
+        spellings.setdefault(net.lower(), []).append(net)
+    spelt = []
+    for island in islands:
+        found = sorted(spellings.get(island.net.lower(), []))
+        if len(found) > 1:
+            raise ExtractError(f"island net {island.net} of the layout matches the nets "
+                               f"{', '.join(found)} of {netlist.path}")
+        spelt.append(replace(island, net=found[0]) if found else island)
+    return spelt
+
+
 def check_nets(netlist, islands):
     """Fail unless the layout's island nets and the netlist's PMOS bodies agree."""
     problems = []
@@ -524,7 +543,7 @@ def extract(cell, magic=MAGIC_FOLDER, layout=LAYOUT_FOLDER, output=OUTPUT_FOLDER
     report(f"extract: reading {netlist_path}")
     netlist = read_netlist(netlist_path, cell)
     report(f"extract: reading {layout_path}")
-    islands = read_islands(layout_path, cell)
+    islands = spell_nets(netlist, read_islands(layout_path, cell))
     check_nets(netlist, islands)
 
     # Size each island's junction

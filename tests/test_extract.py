@@ -233,3 +233,25 @@ def test_unparsed_model_line_fails(tmp_path):
     print(f"reading {copy} with a stray line in ddnwpsub")
     with pytest.raises(extract.ExtractError, match="unparsed line"):
         extract.Junction(copy)
+
+
+def spelling_case(nets):
+    """Return a netlist of the given nets and one island on the net REP."""
+    netlist = extract.Netlist(path=Path("case.spice"), lines=[], cell="case", ports=[],
+                              nets=set(nets), bodies={}, ends=0)
+    island = extract.Island(net="REP", area=25.0, perimeter=20.0, box=(0, 0, 5, 5))
+    return netlist, [island]
+
+
+def test_island_net_takes_the_netlist_spelling():
+    netlist, islands = spelling_case(["rep", "VSS", "VDD"])
+    print("spelling the island net REP against the netlist net rep")
+    spelt = extract.spell_nets(netlist, islands)
+    assert [island.net for island in spelt] == ["rep"]
+
+
+def test_island_net_matching_two_spellings_fails():
+    netlist, islands = spelling_case(["rep", "Rep", "VSS"])
+    print("spelling the island net REP against the netlist nets rep and Rep")
+    with pytest.raises(extract.ExtractError, match="matches the nets Rep, rep"):
+        extract.spell_nets(netlist, islands)
