@@ -5,7 +5,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands lef test pytest signoff clean lock review
+.PHONY: all gds magic islands lef test pytest signoff clean lock review references
 
 all: lef islands
 
@@ -41,10 +41,14 @@ pytest: | build
 	$(PYTHON) -m pytest
 	$(call ELAPSED,pytest)
 
+# The library first, then the bias block alone on its nine corners
 signoff: | build
 	$(STAMP)
 	signoff run signoff/rampart.toml
 	$(call ELAPSED,sign-off)
+	$(STAMP)
+	signoff run signoff/bias.toml
+	$(call ELAPSED,bias sign-off)
 
 clean:
 	rm -rf build
@@ -62,3 +66,7 @@ review: islands
 	  PDK=ihp-sg13g2 ngspice -b ../../benches/review/$$deck.sp > $$deck.out 2>&1 || exit 1; \
 	  grep -E "^[a-z_()-]+.* = " $$deck.out; \
 	done
+
+# Swing and stage current against errors in IREF and VSWREF, at the library's corners
+references: islands
+	signoff sim signoff/rampart.toml references
