@@ -26,12 +26,12 @@ The first review worked each case with short ngspice runs on the kit's hv models
      - the replica loop with 1 to 5 fF on VBP and no stages: phase margin 12 to 36 degrees
      - serious
      - a fixed 30 to 50 fF capacitor on VBP inside ``rampart_bias``
-     - the rows ``loop_margin_empty``, ``loop_margin_full`` and ``startup``, pending until the bias block is drawn
+     - the rows ``loop_margin_empty``, ``loop_margin_full`` and ``startup`` in ``signoff/rampart.toml`` and ``signoff/bias.toml``, and ``tests/test_bench_runs.py``, which holds the loop bench's margin to the overshoot of a step
    * - R3
      - inputs driven 300 mV apart while outputs were accepted 240 mV apart, so a passing cell failed behind another
      - serious
      - inputs driven at exactly [VDD - 0.28, VDD - 0.02]
-     - ``levels`` in ``signoff/rampart.toml``, used by the logic check, pending until the bias fixture drives VBN and VBP
+     - ``levels`` in ``signoff/rampart.toml``, used by the logic check of ``rampart_buf_1`` at all six corners inside the bias fixture
    * - R4
      - a BUF output crossed over at 3.4 fC for only about 0.5 us, and the crossing time fell again at high charge
      - serious
@@ -46,12 +46,12 @@ The first review worked each case with short ngspice runs on the kit's hv models
      - a 4.5 by 3.7 um island gave about 10 fF and 74 pA at 125 C, while Magic gave 0.17 fF
      - serious
      - 10 nA tails, each cell's ``extracted`` netlist adds its islands' capacitance, the swing bench adds the kit's diode
-     - ``tests/test_extract.py`` (one island against a hand calculation and an ngspice run), the ``pex`` items of every drawn cell, and the row ``buf_high``, pending until the bias block is drawn
+     - ``tests/test_extract.py`` (one island against a hand calculation and an ngspice run), the ``pex`` items of every drawn cell, and the row ``buf_high``, whose bench puts the kit's diode on every island
    * - R7
      - 0.3 by 1 um loads at 2 nA needed VBP within 75 mV of VDD on fast silicon at 125 C
      - serious
      - loads at least 0.3 by 4 um, 10 nA tails, and the bias block run on ff, sf and fs
-     - the loads of ``cells/rampart_buf_1.spice`` (0.3 by 4 um, held by LVS), and the row ``vbp_headroom``, pending until the bias block is drawn
+     - the loads of ``cells/rampart_buf_1.spice`` (0.3 by 4 um, held by LVS), and the row ``vbp_headroom`` in ``signoff/rampart.toml`` and, on ff, sf and fs too, in ``signoff/bias.toml``
    * - R8
      - a 0.48 um site could not hold a closed ring in a one-site filler
      - serious
@@ -61,7 +61,7 @@ The first review worked each case with short ngspice runs on the kit's hv models
      - the fixture's bias block shared the cell's VDD, so a cell's leakage read 3 to 30 times high
      - serious
      - the fixture's bias block on its own supply node, shared with the characteriser
-     - ``brief:fixture:bias``, pending until the bias block is drawn
+     - the ``fixture`` of ``signoff/rampart.toml``, which the benches read too, and the row ``stage_current``. The test of one cell's Liberty leakage waits for the characteriser (``brief:characteriser``)
    * - R10
      - about 10,700 ngspice runs, some 25 minutes of characterisation on 2 cores
      - serious

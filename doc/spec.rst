@@ -97,6 +97,7 @@ Cells
 Cell                Sites  Content
 ==================  =====  ========================================================================
 ``rampart_buf_1``   14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
+``rampart_bias``    32     the replica bias block. Its VDD island and its 2 by 9 um VBP capacitor lie below the tracks, and its replica load and NMOS lie above them
 ``rampart_end``     2      row end, with via stacks that take VBN and VBP up to Metal4 straps
 ``rampart_fill_1``  1      filler, with a closed ring
 ==================  =====  ========================================================================
@@ -109,7 +110,76 @@ Port       Direction  Meaning
 =========  =========  ===============================================================
 A, A_N     input      the input pair, at the logic levels above
 Y, Y_N     output     the output pair, Y_N the inverse of Y
-VBN        input      the tail bias, from ``rampart_bias``, on the row's Metal2 track
-VBP        input      the load bias, from ``rampart_bias``, on the row's Metal2 track
+VBN        input      the tail bias, an output of ``rampart_bias``, on the row's Metal2 track
+VBP        input      the load bias, an output of ``rampart_bias``, on the row's Metal2 track
+IREF       input      the bias block's 10 nA reference, drawn out of the block
+VSWREF     input      the bias block's swing reference, one swing below VDD
 VDD, VSS   inout      the rails
 =========  =========  ===============================================================
+
+Bias block
+----------
+
+``rampart_bias`` makes VBN and VBP for one row of up to 64 stages. Place one at the start of each row and feed it IREF and VSWREF. Every stage on the row then draws a copy of IREF and swings by VDD - VSWREF.
+
+The block holds four parts. Their devices are named as in ``cells/rampart_bias.spice``.
+
+==============  =====================================================================================
+Devices         Role
+==============  =====================================================================================
+XM1 to XM3      IREF is drawn out of the PMOS diode XM1. Its copy XM2 feeds the NMOS diode XM3, whose gate is VBN
+XM4, XM5        a long PMOS diode on a 10 nA sink sets the cascode gates, so that the folding sources keep about 4 UT
+XM6 to XM14     the folded-cascode amplifier in weak inversion (the companion paper by Moniruzzaman, Nipun and Roy, section 2.1). Its NMOS pair compares the replica's level REP with VSWREF, and its output is VBP
+XM15 to XM17    the replica of one conducting BUF branch, with its load in an island of its own on REP
+XM18            the VBP capacitor, a PMOS in accumulation with its gate on VDD and its well on VBP, about 38 fF
+==============  =====================================================================================
+
+The loop holds REP at VSWREF. If REP rises, the amplifier raises VBP, the loads conduct less, and REP falls again. The amplifier's tail runs at about a quarter of a stage's current, so its transconductance is low. VBP, with the capacitor, its well and the wiring, is then the dominant pole with an empty row as well as with 64 stages (R2). IREF reaches VBN through the PMOS mirror XM1 and XM2, so IREF is a pin of its own and may come from any node that can sink 10 nA at the pin's voltage.
+
+The block needs no start-up circuit, because the loop has one resting state. If VBP is low, the loads pull REP up, the amplifier takes current from its output side, and VBP rises. If VBP is high, the replica's tail pulls REP down and VBP falls. The start-up bench ramps VDD and IREF together from 0 V, which is the power-up case, and finds the swing inside its band at every corner.
+
+References
+~~~~~~~~~~
+
+You supply IREF and VSWREF from the node's reference circuits. Both are referred to the bias block's own VDD.
+
+=========  =====================================================================================
+Pin        What the node must supply
+=========  =====================================================================================
+IREF       a current of 10 nA drawn out of the pin to VSS. The pin sits 535 to 788 mV below VDD over the library's corners, so the sink must work with that much less than VDD across it
+VSWREF     a voltage one swing, 300 mV, below VDD. It drives only the gate of XM8 and draws no current
+=========  =====================================================================================
+
+The swing follows VDD - VSWREF one for one and hardly depends on IREF. Each stage's current follows IREF one for one. The table gives BUF's swing with its input high, and its supply current, when IREF or VDD - VSWREF is 10% off. It was made by ``make references``, which runs ``signoff sim signoff/rampart.toml references`` on the extracted cells.
+
+=================  ==============  ================  ================  =================  =================  ================  ================
+Corner             Swing, mV       IREF -10%, mV     IREF +10%, mV     VSWREF -10%, mV    VSWREF +10%, mV    Current, nA       IREF -10%, nA
+=================  ==============  ================  ================  =================  =================  ================  ================
+tt, 1.20 V, 27 C   297.5           297.4             297.7             268.0              326.9              10.03             9.03
+tt, 1.20 V, -40 C  298.6           298.4             298.9             269.2              327.8              9.89              8.91
+tt, 1.20 V, 125 C  284.5           282.9             285.7             257.0              310.4              10.36             9.34
+ss, 1.08 V, 27 C   299.3           299.1             299.5             269.8              328.6              9.87              8.89
+ss, 1.08 V, -40 C  301.3           301.0             301.6             272.0              330.4              9.66              8.71
+ss, 1.08 V, 125 C  284.9           283.2             286.2             257.6              310.4              10.24             9.24
+=================  ==============  ================  ================  =================  =================  ================  ================
+
+VSWREF -10% means that VDD - VSWREF is 270 mV, and +10% that it is 330 mV. A 10% error in VSWREF therefore takes the swing out of its 270 to 330 mV band at some corners, while a 10% error in IREF leaves it inside. If your VSWREF comes from a divider or a bandgap, hold VDD - VSWREF to about 3%.
+
+At 125 C the swing is 13 mV lower than at 27 C. Two leakages cause most of it. The well of the VBP capacitor leaks 169 pA to the substrate at tt, 125 C, and the amplifier can deliver that only with its inputs 4.5 mV apart, so REP sits above VSWREF. The high rail of BUF sits 7.6 mV below VDD, because its island leaks through a load that conducts little near zero source-drain voltage (R6).
+
+Measured performance
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/bias.toml`` signs off the block alone on tt at 27 C and on ss, ff, sf and fs at -40 and 125 C. It gave these figures, each the least and greatest over the nine corners.
+
+==========================================  ==============================  ======================================  =======================
+Row                                         Limit                           Measured                                Worst corner
+==========================================  ==============================  ======================================  =======================
+Supply current, IREF aside                  at most 150 nA                  48.9 to 50.8 nA                         ff, 125 C
+VDD - VBP                                   at least 300 mV                 331 to 625 mV                           ff, 125 C
+Phase margin, no stages                     at least 45 degrees             77.3 to 80.9 degrees                    ff, -40 C
+Phase margin, 64 stages                     at least 45 degrees             89.7 to 90.0 degrees                    tt, 27 C
+Settling from power-up, 64 stages           at most 1000 us                 10.6 to 148 us                          ss, -40 C
+==========================================  ==============================  ======================================  =======================
+
+The loop bench breaks the loop at the replica load's gate and takes the loop gain by Middlebrook's method, from one voltage and one current injection. The start-up bench ramps VDD and IREF from 0 V over 10 us and counts from the start of the ramp until a stage's swing stays inside 270 to 330 mV.

@@ -18,7 +18,7 @@ Then run the tests and the sign-off:
 make test
 ```
 
-`make` writes every view into `build/` and refreshes the committed LEF in `lef/`. `make test` runs pytest and then `signoff run signoff/rampart.toml`.
+`make` writes every view into `build/` and refreshes the committed LEF in `lef/`. `make test` runs pytest, then `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners.
 
 ## Sign-off
 
@@ -32,9 +32,10 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/layout/` | devices, rings, the row frame and one generator per cell |
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
-| `cells/` | the hand-written schematics |
+| `rampart/bench.py` | the benches of the specification rows, which the sign-off runs as commands |
+| `cells/` | the hand-written schematics, and the Verilog model of `rampart_buf_1` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the specification, the row template and the design review |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the deliberate test bugs of the `[[fault]]` entries in `tests/faults/` |
 
 Read `doc/spec.rst` for the operating point and the row template, and `doc/design_review.rst` for the findings that shaped the plan.
