@@ -5,9 +5,9 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands lef test pytest signoff clean lock review references
+.PHONY: all gds magic islands extracted lef lib views test pytest signoff clean lock review references
 
-all: lef islands
+all: lef islands lib
 
 build:
 	mkdir -p build
@@ -24,15 +24,33 @@ magic: gds
 islands: magic
 	$(PYTHON) -m rampart.extract $(CELLS)
 
-# Abstracts, refreshed in lef/ only when both are written
+# The netlists that the sign-off simulates, for the characteriser
+extracted: islands
+	signoff extract signoff/rampart.toml --to build/extracted $(CELLS)
+
+# Abstracts
 lef: gds
 	$(PYTHON) -m rampart.lef --out build/lef $(CELLS)
-	cp build/lef/rampart.lef lef/.rampart.lef.part
-	cp build/lef/rampart_site.lef lef/.rampart_site.lef.part
-	mv lef/.rampart.lef.part lef/rampart.lef
-	mv lef/.rampart_site.lef.part lef/rampart_site.lef
 
-test: all
+# Liberty, Verilog and the cell table, from the characteriser
+lib: extracted lef
+	$(STAMP)
+	$(PYTHON) -m rampart.characterise
+	$(call ELAPSED,characterisation)
+
+# Copy the views just built over the committed ones, which [[rebuilt]] compares
+views:
+	for file in build/lef/rampart.lef build/lef/rampart_site.lef build/lib/*.lib build/verilog/rampart.v build/doc/cells.rst; do \
+	  test -f $$file || { echo "views: $$file is not built; run make first"; exit 1; }; \
+	done
+	mkdir -p lib verilog
+	cp build/lef/rampart.lef build/lef/rampart_site.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/rampart.v verilog/
+	cp build/doc/cells.rst doc/
+
+# Tests and sign-off of what make built
+test:
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
 

@@ -243,7 +243,7 @@ def test_fixture_matches_the_operating_point():
     print(fixture)
     reference = next(line.split() for line in fixture.splitlines() if line.startswith("ibias_reference"))
     swing = next(line for line in fixture.splitlines() if line.startswith("vbias_swing"))
-    assert float(reference[3].replace("n", "e-9")) == pytest.approx(TAIL_CURRENT)
+    assert float(reference[3].replace("n", "e-9")) == pytest.approx(TAIL_CURRENT, rel=1e-9, abs=0)
     assert swing.split(None, 3)[3] == f"{{vdd - {SWING:g}}}"
     assert "bias_vdd" in fixture.split("xbias", 1)[1].split()[0:2], "the bias block is not on its own supply"
 

@@ -130,7 +130,7 @@ def test_island_against_hand_calculation(built):
     print(f"hand: bottom {bottom * 1e15:.4f} fF, sidewall {sidewall * 1e15:.4f} fF, "
           f"corner {corner * 1e15:.4f} fF, total {hand * 1e15:.4f} fF")
     print(f"script {script * 1e15:.4f} fF, ratio {script / hand:.4f}")
-    assert script == pytest.approx(hand, rel=0.02)
+    assert script == pytest.approx(hand, rel=0.02, abs=0)
 
 
 def test_island_against_ngspice(built, tmp_path):
@@ -170,7 +170,7 @@ def test_island_against_ngspice(built, tmp_path):
     simulated = float(match.group(1))
     print(f"ngspice {simulated * 1e15:.4f} fF, script {script * 1e15:.4f} fF, "
           f"ratio {script / simulated:.4f}")
-    assert script == pytest.approx(simulated, rel=0.03)
+    assert script == pytest.approx(simulated, rel=0.03, abs=0)
 
 
 def test_missing_netlist_fails(built, tmp_path):

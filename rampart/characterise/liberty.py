@@ -1,0 +1,205 @@
+# Liberty writer
+"""Writes lib/rampart_CORNER.lib from the sessions' measurements.
+
+Both rails of every pair are pins. A true input names its complement with
+complementary_pin, and every arc from a true input is written again from its
+complement with the opposite sense, so that static timing bounds the later
+rail (second review, S1). Delays are taken at 50% of each output's swing and
+slews between 20% and 80% of it. Internal energy is what the supplies give
+beyond leakage, less C VDD^2 / 2 for each switching output, as a timer adds
+that back, so it is negative for a cell whose supply current does not move.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from rampart.characterise.session import LOADS, SLEWS
+
+GENERATOR = "rampart.characterise"
+TIME = 1e-9
+CAPACITANCE = 1e-15
+ENERGY = 1e-15
+POWER = 1e-12
+
+
+class LibertyError(Exception):
+    """A measurement is missing or garbled, so no true Liberty can be written."""
+
+
+def lef_areas(path):
+    """Return {macro: area in um2} from a LEF file's SIZE statements."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"LEF not found: {path}")
+    areas, macro = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            areas[macro] = float(words[1]) * float(words[3].rstrip(";"))
+    return areas
+
+
+def numbers(values, scale, what):
+    """Return a table's values in the library's unit, failing on a missing or garbled entry."""
+    array = np.asarray(values, float)
+    if array.shape != (len(SLEWS), len(LOADS)):
+        raise LibertyError(f"{what}: a table of {array.shape}, not {len(SLEWS)} by {len(LOADS)}")
+    if not np.isfinite(array).all():
+        raise LibertyError(f"{what}: a table entry is not a finite number")
+    return array / scale
+
+
+def table_text(name, template, values, indent):
+    rows = ", \\\n".join(f'{indent}    "{", ".join(f"{value:.6g}" for value in row)}"' for row in values)
+    return f"{indent}{name} ({template}) {{\n{indent}  values ( \\\n{rows} );\n{indent}}}"
+
+
+def condition(state):
+    """Return a when condition such as 'A & !B' for a state of the true inputs."""
+    return " & ".join(pin if value else f"!{pin}" for pin, value in sorted(state))
+
+
+def opposite(sense):
+    return {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}.get(sense, sense)
+
+
+def cell_text(cell, measured, area):
+    """Return the Liberty group of one characterised cell."""
+    lines = [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
+    leakage = measured.get("leakage")
+    if not leakage:
+        raise LibertyError(f"{cell.name}: no leakage was measured")
+    for state, watts in leakage.items():
+        if not np.isfinite(watts) or watts < 0:
+            raise LibertyError(f"{cell.name}: leakage {watts!r} in state {state}")
+    lines.append(f"    cell_leakage_power : {np.mean(list(leakage.values())) / POWER:.6g};")
+    for state, watts in sorted(leakage.items()):
+        lines += ["    leakage_power () {", f'      when : "{condition(state)}";',
+                  f"      value : {watts / POWER:.6g};", "      related_pg_pin : VDD;", "    }"]
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+
+    # Pins in the schematic's order
+    capacitance = measured.get("capacitance", {})
+    tables = measured.get("tables", {})
+    energies = measured.get("energies", {})
+    true_inputs = {rail: pin for pin in cell.inputs for rail in (pin, f"{pin}_N")}
+    outputs = [rail for output in cell.outputs for rail in (output, f"{output}_N")]
+    for port in cell.ports:
+        if port in true_inputs:
+            lines += input_pin(cell, port, true_inputs[port], capacitance)
+        elif port in outputs:
+            lines += output_pin(cell, port, tables, energies)
+        elif port in ("VBN", "VBP"):
+            lines += [f"    pin ({port}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                      "      related_ground_pin : VSS;", "    }"]
+        elif port not in ("VDD", "VSS"):
+            raise LibertyError(f"{cell.name}: the port {port} is no pin of its function")
+    lines.append("  }")
+    return "\n".join(lines)
+
+
+def input_pin(cell, rail, pin, capacitance):
+    """Return the lines of one input rail."""
+    if rail not in capacitance or not np.isfinite(capacitance[rail]) or capacitance[rail] <= 0:
+        raise LibertyError(f"{cell.name}: no input capacitance of {rail}")
+    lines = [f"    pin ({rail}) {{", "      direction : input;"]
+    if rail == pin:
+        lines.append(f'      complementary_pin : "{pin}_N";')
+    return lines + ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                    f"      capacitance : {capacitance[rail] / CAPACITANCE:.6g};", "    }"]
+
+
+def output_pin(cell, rail, tables, energies):
+    """Return the lines of one output rail: its function, timing and internal energy."""
+    lines = [f"    pin ({rail}) {{", "      direction : output;", f'      function : "{cell.function(rail)}";',
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {LOADS[-1] / CAPACITANCE:.6g};"]
+    arcs = [arc for arc in cell.arcs() if arc.pin == rail]
+    if not arcs:
+        raise LibertyError(f"{cell.name}: no arc reaches {rail}")
+    for arc in arcs:
+        key = (rail, arc.related, arc.side)
+        if key not in tables:
+            raise LibertyError(f"{cell.name}: no tables of {arc.related} to {rail}")
+        found = tables[key]
+        for related, sense in ((arc.related, arc.sense), (f"{arc.related}_N", opposite(arc.sense))):
+            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
+                      "        timing_type : combinational;"]
+            if arc.side:
+                lines.append(f'        when : "{condition(arc.side)}";')
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if name not in found:
+                    raise LibertyError(f"{cell.name}: no {name} of {arc.related} to {rail}")
+                values = numbers(found[name], TIME, f"{cell.name} {name} of {arc.related} to {rail}")
+                if name.endswith("transition") and (values <= 0).any():
+                    raise LibertyError(f"{cell.name}: a {name} of {arc.related} to {rail} is not positive")
+                lines.append(table_text(name, "delay_template", values, "        "))
+            lines.append("      }")
+        energy = energies.get(key)
+        if not energy or set(energy) != {"rise", "fall"}:
+            raise LibertyError(f"{cell.name}: no rise and fall energy of {arc.related} to {rail}")
+        lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+        if arc.side:
+            lines.append(f'        when : "{condition(arc.side)}";')
+        for kind in ("rise", "fall"):
+            values = numbers(energy[kind], ENERGY, f"{cell.name} {kind} energy of {arc.related} to {rail}")
+            lines.append(table_text(f"{kind}_power", "energy_template", values, "        "))
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def plain_cell_text(name, area, pins, leakage=None, capacitance=None):
+    """Return the Liberty group of a cell with no timing: the bias block, the row end and the filler."""
+    lines = [f"  cell ({name}) {{", f"    area : {area:.6g};", "    dont_touch : true;", "    dont_use : true;"]
+    if leakage is not None:
+        lines.append(f"    cell_leakage_power : {leakage / POWER:.6g};")
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    for pin, direction in pins:
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction};", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;"]
+        if direction == "input" and capacitance and pin in capacitance:
+            if not np.isfinite(capacitance[pin]) or capacitance[pin] <= 0:
+                raise LibertyError(f"{name}: the capacitance of {pin} is {capacitance[pin]!r}")
+            lines.append(f"      capacitance : {capacitance[pin] / CAPACITANCE:.6g};")
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines)
+
+
+def library_text(corner, cells, plain, netlists):
+    """Return a whole Liberty file: its header, templates and cells."""
+    name = f"rampart_{corner.name}"
+    slews = ", ".join(f"{slew / TIME:.6g}" for slew in SLEWS)
+    loads = ", ".join(f"{load / CAPACITANCE:.6g}" for load in LOADS)
+    lines = [f"/* {name}.lib, generated by {GENERATOR}; do not edit.",
+             f"   Made by `make characterise` from the netlists of `signoff extract` in {netlists},",
+             f"   at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, inside the bias fixture of",
+             "   signoff/rampart.toml. */",
+             f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1, ff);",
+             '  pulling_resistance_unit : "1kohm";',
+             *(f"  {kind}_threshold_pct_{edge} : {value};" for kind, value in
+               (("input", 50), ("output", 50), ("slew_lower", 20), ("slew_upper", 80))
+               for edge in ("rise", "fall")),
+             "  slew_derate_from_library : 1;",
+             f"  default_max_transition : {SLEWS[-1] / TIME:.6g};",
+             "  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
+             f"  voltage_map (VDD, {corner.vdd:g});", "  voltage_map (VSS, 0);",
+             f"  operating_conditions ({corner.name}) {{", "    process : 1;",
+             f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:g};", "  }",
+             f"  default_operating_conditions : {corner.name};",
+             "  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
+             f'    index_2 ("{loads}");', "  }",
+             "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
+             f'    index_2 ("{loads}");', "  }"]
+    lines += cells + plain + ["}"]
+    return "\n".join(lines) + "\n"

@@ -18,7 +18,7 @@ Then run the tests and the sign-off:
 make test
 ```
 
-`make` writes every view into `build/` and refreshes the committed LEF in `lef/`. `make test` runs pytest, then `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners.
+`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. `make test` then runs pytest, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
 
 ## Sign-off
 
@@ -33,9 +33,11 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
 | `rampart/bench.py` | the benches of the specification rows, which the sign-off runs as commands |
-| `cells/` | the hand-written schematics, and the Verilog model of `rampart_buf_1` |
+| `rampart/characterise/` | the characteriser: its ngspice sessions, the Liberty and Verilog writers and the cell table |
+| `lib/`, `verilog/` | the generated Liberty files, one for each corner, and the Verilog model |
+| `cells/` | the hand-written schematics |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the specification, the row template and the design review |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the deliberate test bugs of the `[[fault]]` entries in `tests/faults/` |
 
-Read `doc/spec.rst` for the operating point and the row template, and `doc/design_review.rst` for the findings that shaped the plan.
+Read `doc/spec.rst` for the operating point, the row template and the bias block, `doc/cells.rst` for each cell's figures at each corner, and `doc/design_review.rst` for the findings that shaped the plan.
