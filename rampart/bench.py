@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rampart.characterise.measure import MeasureError, greatest, least, read_wrdata
 from rampart.extract import ExtractError, evaluate, logical_lines, read_islands, split_words
 from rampart.lef import LefError, read_ports
 from rampart.rules import SWING
@@ -357,38 +358,9 @@ def read_values(text, names, source):
 
 
 def read_table(path, columns):
-    """Return the named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no data file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds too few lines")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path} holds a garbled number: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.isfinite(data).all():
-        raise BenchError(f"{path} is garbled: ragged rows or numbers that are not finite")
-    return [data[:, header.index(name)] for name in columns]
-
-
-def least(values, what):
-    values = list(values)
-    if not values:
-        raise BenchError(f"no values of {what}")
-    return min(values)
-
-
-def greatest(values, what):
-    values = list(values)
-    if not values:
-        raise BenchError(f"no values of {what}")
-    return max(values)
+    """Return the named columns of a wrdata file, in the order asked."""
+    found = read_wrdata(path, columns)
+    return [found[name.lower()] for name in columns]
 
 
 def figure(name, value):
@@ -780,7 +752,7 @@ def main(arguments=None):
     except NoSettling as error:
         print(f"bench: no settling: {error}", file=sys.stderr)
         return 1
-    except BenchError as error:
+    except (BenchError, MeasureError) as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -54,9 +54,9 @@ def test_least_and_greatest_in_both_orders(values):
 
 
 def test_no_values_fail():
-    with pytest.raises(bench.BenchError, match="no values of swing"):
+    with pytest.raises(bench.MeasureError, match="no values of swing"):
         bench.least([], "swing")
-    with pytest.raises(bench.BenchError, match="no values of swing"):
+    with pytest.raises(bench.MeasureError, match="no values of swing"):
         bench.greatest([], "swing")
 
 
@@ -116,15 +116,15 @@ def test_table_is_read_by_column(tmp_path):
 
 def test_table_faults_fail(tmp_path):
     print("reading a missing table, one without the column, and one with a garbled number")
-    with pytest.raises(bench.BenchError, match="wrote no data file"):
+    with pytest.raises(bench.MeasureError, match="wrote no data file"):
         bench.read_table(tmp_path / "absent.txt", ["time"])
     short = tmp_path / "short.txt"
     short.write_text(" time swing\n 0 0.1\n 1 0.2\n")
-    with pytest.raises(bench.BenchError, match="no column replica"):
+    with pytest.raises(bench.MeasureError, match="no column replica"):
         bench.read_table(short, ["time", "replica"])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" time swing\n 0 0.1\n 1 0.2x\n")
-    with pytest.raises(bench.BenchError, match="garbled number"):
+    with pytest.raises(bench.MeasureError, match="garbled number"):
         bench.read_table(garbled, ["time", "swing"])
 
 

@@ -5,6 +5,8 @@ Delays are taken at 50% and slews between 20% and 80% of each waveform's own
 swing, from its first to its last sample, as the sign-off measures them.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 DELAY_SHARE = 0.5
@@ -126,3 +128,30 @@ def greatest(values, what):
     if not values:
         raise MeasureError(f"no values of {what}")
     return max(values)
+
+
+def read_wrdata(path, columns=None, end=None):
+    """Return {name: samples} of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale.
+
+    Names are in lower case. With columns, each must be there; with end, the
+    samples must reach it, so that a run that ngspice cut short fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"ngspice wrote no data file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds too few lines")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a garbled number: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise MeasureError(f"{path} is garbled: ragged rows or numbers that are not finite")
+    missing = [name for name in columns or [] if name.lower() not in names]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    if end is not None and data[-1, 0] < end * 0.9999:
+        raise MeasureError(f"{path} stops at {data[-1, 0]:.6g} s, short of the run's end {end:.6g} s")
+    return {name: data[:, index] for index, name in enumerate(names)}

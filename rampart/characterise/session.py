@@ -464,20 +464,8 @@ FIXTURE_NODES = ("bias_vdd", "bias_iref", "bias_vswref", "vbn", "vbp")
 
 
 def read_waves(path, end):
-    """Return {probe: samples} of a wrdata file, failing unless it reaches the trial's end."""
-    path = Path(path)
-    if not path.is_file():
-        raise SessionError(f"ngspice wrote no waveform {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 4:
-        raise SessionError(f"{path} holds too few samples")
-    names = lines[0].split()
+    """Return {probe: samples} of a trial's wrdata file, failing unless it reaches the trial's end."""
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise SessionError(f"{path} holds a garbled number: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
-        raise SessionError(f"{path} is garbled: ragged rows or numbers that are not finite")
-    if data[-1, 0] < end * 0.9999:
-        raise SessionError(f"{path} stops at {data[-1, 0]:.6g} s, short of the trial's end {end:.6g} s")
-    return {name: data[:, index] for index, name in enumerate(names)}
+        return measure.read_wrdata(path, end=end)
+    except measure.MeasureError as error:
+        raise SessionError(str(error)) from error

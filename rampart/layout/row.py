@@ -93,3 +93,9 @@ def draw_island(canvas, inner):
     draw_ring(canvas, outer, width)
     well = canvas.box("NWell", outer.grown(rules("NW.e")))
     return Island(well=well, ring_outer=outer, ring_inner=inner)
+
+
+def track_x(rules, number):
+    """Return the x of the cell's Metal2 routing track of the given number."""
+    pitch = rules.kit.pitch("Metal2")
+    return snap(pitch / 2 + number * pitch)

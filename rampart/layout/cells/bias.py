@@ -11,7 +11,7 @@ beside the VDD island, and the replica load's island sits in the band above it.
 
 from rampart.layout.devices import draw_mos, source_drain_length
 from rampart.layout.draw import Box, Canvas, snap
-from rampart.layout.row import draw_island, draw_row_frame
+from rampart.layout.row import draw_island, draw_row_frame, track_x
 from rampart.layout.schematic import read_devices
 from rampart.layout.stage import draw_load, load_island_size
 from rampart.rules import grid_snap
@@ -34,12 +34,6 @@ VERTICAL_PITCH = 0.60
 VDD_CHAINS = (("XM1", "XM2"), ("XM10", "XM9", "XM11"), ("XM12",), ("XM5",))
 REPLICA_CHAIN = ("XM16", "XM17")
 RIGHT_CHAINS = (("XM6",), ("XM3", "XM4"), ("XM13", "XM14"))
-
-
-def track_x(rules, number):
-    """Return the x of the cell's Metal2 routing track of the given number."""
-    pitch = rules.kit.pitch("Metal2")
-    return snap(pitch / 2 + number * pitch)
 
 
 def contact_offset(rules):

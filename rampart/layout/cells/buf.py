@@ -3,18 +3,12 @@
 
 from rampart.layout.devices import draw_mos, source_drain_length
 from rampart.layout.draw import Box, Canvas, snap
-from rampart.layout.row import draw_row_frame
+from rampart.layout.row import draw_row_frame, track_x
 from rampart.layout.stage import draw_load, load_island_size
 from rampart.layout.schematic import read_devices
 
 NAME = "rampart_buf_1"
 SITES = 14
-
-
-def track_x(rules, number):
-    """Return the x of the cell's Metal2 routing track of the given number."""
-    pitch = rules.kit.pitch("Metal2")
-    return snap(pitch / 2 + number * pitch)
 
 
 def build():
