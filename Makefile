@@ -1,13 +1,14 @@
 # scl-rampart build and test
 
 PYTHON ?= python3
+OPENROAD ?= openroad
 CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib views test pytest signoff clean lock review references
+.PHONY: all gds magic islands extracted lef lib block views test pytest signoff clean lock review references
 
-all: lef islands lib
+all: lef islands lib block
 
 build:
 	mkdir -p build
@@ -37,6 +38,15 @@ lib: extracted lef
 	$(STAMP)
 	$(PYTHON) -m rampart.characterise
 	$(call ELAPSED,characterisation)
+
+# Netlist, flow and GDS of the routed block
+block: gds lef
+	$(PYTHON) -m rampart.block
+	$(STAMP)
+	$(OPENROAD) -exit -no_init flow/block.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }
+	@grep "^flow:" build/block/flow.log
+	$(call ELAPSED,flow)
+	$(PYTHON) -m rampart.merge
 
 # Copy the views just built over the committed ones, which [[rebuilt]] compares
 views:

@@ -100,8 +100,8 @@ def context(environment=None):
 
 # Configuration
 
-def configuration(path=CONFIGURATION):
-    """Return the [library] table of the library's sign-off configuration."""
+def configuration(path=CONFIGURATION, required=("fixture", "levels", "layout")):
+    """Return the [library] table of the library's sign-off configuration, with the keys required."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"configuration not found: {path}")
@@ -109,7 +109,7 @@ def configuration(path=CONFIGURATION):
         library = tomllib.loads(path.read_text()).get("library", {})
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"configuration {path} is garbled: {error}") from error
-    for key in ("fixture", "levels", "layout"):
+    for key in required:
         if key not in library:
             raise BenchError(f"configuration {path} has no [library] {key}")
     return library

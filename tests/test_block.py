@@ -1,0 +1,153 @@
+# Routed block tests
+"""Checks the block's netlist script on its inputs, and the DEF that the flow makes of it."""
+
+import os
+import re
+import shutil
+import sys
+import tomllib
+
+import pytest
+from support import CASES, ROOT, run
+
+from rampart.block import COPIES
+
+BUF = "rampart_buf_1"
+TWIN = "rampart_twin_1"
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s+\((.*)\);\s*$", re.M)
+
+
+def run_block(*arguments):
+    return run([sys.executable, "-m", "rampart.block", *arguments])
+
+
+def instances(text):
+    """Return [(cell, name, {pin: net})] of a structural Verilog netlist, in its order."""
+    found = []
+    for cell, name, body in INSTANCE.findall(text):
+        if cell == "module":
+            continue
+        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", body))
+        found.append((cell, name, pins))
+    return found
+
+
+def assert_chained(text):
+    """Every input pair comes from the block's input or an earlier output pair."""
+    driven = {"in", "in_n"}
+    for cell, name, pins in instances(text):
+        if cell == "rampart_bias":
+            continue
+        for pin, net in pins.items():
+            if pin in ("A", "A_N"):
+                assert net in driven, f"{name} reads {net}, which nothing drives before it"
+        for pin, net in pins.items():
+            if pin in ("Y", "Y_N"):
+                assert net not in driven, f"{name} drives {net} a second time"
+                driven.add(net)
+        assert pins["VBN"] == "vbn" and pins["VBP"] == "vbp", f"{name} is not on the bias nets"
+    assert {"out", "out_n"} <= driven, "no cell drives the block's output pair"
+
+
+def test_cell_without_lef_fails(tmp_path):
+    print("block: a cell list that names rampart_nokit_1, which no LEF holds")
+    output = tmp_path / "block.v"
+    result = run_block("--config", CASES / "block_nokit.toml", "--out", output)
+    assert result.returncode == 1
+    assert "rampart_nokit_1: no MACRO rampart_nokit_1 in lef/rampart.lef" in result.stderr
+    assert not output.exists(), "a netlist was written all the same"
+
+
+def test_new_cell_joins_the_block(tmp_path):
+    print(f"block: {TWIN}, a copy of {BUF} under another name, added to the cell list")
+
+    # Schematics, with the copy
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    text = (cells / f"{BUF}.spice").read_text()
+    (cells / f"{TWIN}.spice").write_text(text.replace(BUF, TWIN))
+
+    # The copy's LEF macro
+    library = (ROOT / "lef" / "rampart.lef").read_text()
+    macro = re.search(rf"^MACRO {BUF}\n.*?^END {BUF}\n", library, re.M | re.S).group(0)
+    header = library[:library.index("MACRO ")]
+    lef = tmp_path / "twin.lef"
+    lef.write_text(header + macro.replace(BUF, TWIN) + "\nEND LIBRARY\n")
+
+    # The cell list of the project with the copy added
+    listed = tomllib.loads((ROOT / "signoff" / "rampart.toml").read_text())["library"]["cells"]
+    config = tmp_path / "rampart.toml"
+    config.write_text("[library]\n"
+                      f"cells = [{', '.join(repr(name) for name in [*listed, TWIN])}]\n"
+                      f"schematic = '{cells}/{{cell}}.spice'\n"
+                      f"lef = ['{ROOT / 'lef' / 'rampart.lef'}', '{ROOT / 'lef' / 'rampart_site.lef'}', '{lef}']\n")
+    print(config.read_text())
+
+    output = tmp_path / "block.v"
+    result = run_block("--config", config, "--out", output)
+    assert result.returncode == 0, "the netlist script failed"
+    netlist = output.read_text()
+    print(netlist)
+    used = [cell for cell, _, _ in instances(netlist)]
+    assert used.count(TWIN) == COPIES
+    assert used.count(BUF) == COPIES
+    assert used.count("rampart_bias") == 1
+    assert_chained(netlist)
+
+
+# The flow
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """Write the netlist and run the flow into a folder of the tests' own."""
+    folder = tmp_path_factory.mktemp("block")
+    made = run_block("--out", folder / "block.v")
+    assert made.returncode == 0, "the netlist script failed"
+    environment = dict(os.environ, BLOCK_DIR=str(folder))
+    flow = run(["openroad", "-exit", "-no_init", "flow/block.tcl"], environment=environment)
+    assert flow.returncode == 0, "the flow failed"
+    return folder
+
+
+def macro_widths():
+    """Return {macro: width in DEF units} of the library's LEF."""
+    text = (ROOT / "lef" / "rampart.lef").read_text()
+    sizes = re.findall(r"^MACRO (\S+)\n.*?^\s*SIZE (\S+) BY", text, re.M | re.S)
+    return {name: round(float(width) * 1000) for name, width in sizes}
+
+
+def test_block_def_has_rows_and_every_cell(routed):
+    text = (routed / "6_final.def").read_text()
+    assert "UNITS DISTANCE MICRONS 1000 ;" in text
+    netlist = (routed / "block.v").read_text()
+    assert_chained(netlist)
+
+    # Rows in alternate flips, one above the other
+    rows = [(int(x), int(y), orient, int(count), int(step))
+            for x, y, orient, count, step in re.findall(
+                r"^ROW \S+ rampart_site (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)]
+    print(f"block: {len(rows)} rows: {rows}")
+    assert len(rows) >= 2
+    for number, (_, _, orient, _, _) in enumerate(rows):
+        assert orient == ("N" if number % 2 == 0 else "FS"), f"row {number} is {orient}"
+    assert len({y for _, y, _, _, _ in rows}) == len(rows)
+
+    # Every cell of the list is placed
+    components = re.findall(r"^\s+- (\S+) (\S+) .*?(?:PLACED|FIXED) \( (\d+) (\d+) \) (\S+) ;", text, re.M)
+    listed = tomllib.loads((ROOT / "signoff" / "rampart.toml").read_text())["library"]["cells"]
+    masters = {master for _, master, _, _, _ in components}
+    print(f"block: {len(components)} instances of {' '.join(sorted(masters))}")
+    assert set(listed) <= masters, f"the block lacks {set(listed) - masters}"
+
+    # Each row filled from end to end, and the bias block in the first
+    widths = macro_widths()
+    for number, (left, y, _, count, step) in enumerate(rows):
+        placed = sorted((int(x), master) for _, master, x, row_y, _ in components if int(row_y) == y)
+        assert placed[0] == (left, "rampart_end") and placed[-1][1] == "rampart_end", f"row {number} has no end at each side"
+        position = left
+        for x, master in placed:
+            assert x == position, f"row {number} has a gap or an overlap at {x / 1000} um"
+            position += widths[master]
+        assert position == left + count * step, f"row {number} stops short at {position / 1000} um"
+        if number == 0:
+            assert "rampart_bias" in {master for _, master in placed}

@@ -6,7 +6,7 @@ The cells are drawn by Python scripts on klayout.db from one rule table, extract
 
 ## Set-up
 
-You need the tools of the `chip` machine on your PATH (`signoff`, Magic, Netgen, KLayout, ngspice 45) and `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Install the package and build the library:
+You need the tools of the `chip` machine on your PATH (`signoff`, Magic, Netgen, KLayout, ngspice 45, OpenROAD) and `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Install the package and build the library:
 
 ```
 pip install -e . && make
@@ -18,7 +18,26 @@ Then run the tests and the sign-off:
 make test
 ```
 
-`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. `make test` then runs pytest, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
+`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. It then places and routes the routed block in `build/block/`. `make test` then runs pytest, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
+
+## Routed block
+
+The routed block proves that the cells abut and route. `make block` builds it in three steps and prints the flow's wall time.
+
+1. `python -m rampart.block` writes `build/block/block.v`. It reads the cell list of `signoff/rampart.toml` and chains several copies of every logic cell of it behind the block's input pair. One `rampart_bias` drives the nets `vbn` and `vbp`, which reach the VBN and VBP pins of every cell. A cell joins the block as soon as it is in the list, with a MACRO in `lef/rampart.lef` and a schematic in `cells/`.
+2. `flow/block.tcl` runs OpenROAD. It makes rows of `rampart_site` in alternate flips, puts `rampart_end` at both ends of every row and `rampart_bias` at the start of the first, and joins the rows' VDD and VSS rails to a power ring. Metal4 straps over the row ends join VBN and VBP of every row. These two nets are special nets, so the router leaves them alone, since inside a row they join by abutment of the Metal2 tracks. The flow then places the cells, fills every gap with `rampart_fill_1`, routes the signal nets on Metal2 to Metal4, and writes `build/block/6_final.odb` and `6_final.def`.
+3. `python -m rampart.merge` writes `build/block/6_final.gds` from the DEF, with every cell taken from its own GDS in `build/gds/` and the layers of the kit's KLayout map.
+
+The sign-off's routed check compares each cell in that GDS with the cell as drawn, and runs the kit's DRC and LVS on the whole block.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `in`, `in_n` | input | the pair that the chain starts from |
+| `out`, `out_n` | output | the pair of the chain's last cell |
+| `IREF`, `VSWREF` | input | the references of `rampart_bias` |
+| `VDD`, `VSS` | inout | the power ring, on Metal4 |
+
+`flow/settings.tcl` holds the flow's settings. `BLOCK_ROWS` and `BLOCK_UTILIZATION` in the environment override two of them, the number of rows and the share of each row that the cells take.
 
 ## Sign-off
 
@@ -32,6 +51,9 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/layout/` | devices, rings, the row frame and one generator per cell |
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
+| `rampart/block.py` | writes the routed block's netlist from the cell list |
+| `flow/` | the OpenROAD flow of the routed block and its settings |
+| `rampart/merge.py` | writes the routed block's GDS from its DEF and the cells' GDS |
 | `rampart/bench.py` | the benches of the specification rows, which the sign-off runs as commands |
 | `rampart/characterise/` | the characteriser: its ngspice sessions, the Liberty and Verilog writers and the cell table |
 | `lib/`, `verilog/` | the generated Liberty files, one for each corner, and the Verilog model |
