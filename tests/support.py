@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["rampart_bias", "rampart_buf_1", "rampart_end", "rampart_fill_1"]
+CELLS = ["rampart_and2_1", "rampart_bias", "rampart_buf_1", "rampart_dlat_1", "rampart_end",
+         "rampart_fill_1", "rampart_xor2_1"]
 
 
 def run(command, folder=ROOT, environment=None):

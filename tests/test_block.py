@@ -11,6 +11,7 @@ import pytest
 from support import CASES, ROOT, run
 
 from rampart.block import COPIES
+from rampart.lef import BIAS_NETS, read_ports
 
 BUF = "rampart_buf_1"
 TWIN = "rampart_twin_1"
@@ -32,17 +33,21 @@ def instances(text):
     return found
 
 
-def assert_chained(text):
-    """Every input pair comes from the block's input or an earlier output pair."""
+def assert_chained(text, schematics=ROOT / "cells"):
+    """Every input pair comes from the block's input or an earlier output pair.
+
+    The schematics in the given folder say which pins are inputs and outputs.
+    """
     driven = {"in", "in_n"}
     for cell, name, pins in instances(text):
         if cell == "rampart_bias":
             continue
+        directions = {port.name: port.direction for port in read_ports(cell, schematics)}
         for pin, net in pins.items():
-            if pin in ("A", "A_N"):
+            if directions[pin] == "INPUT" and pin not in BIAS_NETS:
                 assert net in driven, f"{name} reads {net}, which nothing drives before it"
         for pin, net in pins.items():
-            if pin in ("Y", "Y_N"):
+            if directions[pin] == "OUTPUT":
                 assert net not in driven, f"{name} drives {net} a second time"
                 driven.add(net)
         assert pins["VBN"] == "vbn" and pins["VBP"] == "vbp", f"{name} is not on the bias nets"
@@ -92,7 +97,7 @@ def test_new_cell_joins_the_block(tmp_path):
     assert used.count(TWIN) == COPIES
     assert used.count(BUF) == COPIES
     assert used.count("rampart_bias") == 1
-    assert_chained(netlist)
+    assert_chained(netlist, cells)
 
 
 # The flow

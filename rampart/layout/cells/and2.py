@@ -1,0 +1,50 @@
+# rampart_and2_1 layout
+"""Y = A & B: the B pair on the tail, and the A pair stacked on its B branch.
+
+The A pair stands on the upper row's third and fourth output tracks, Y_N's
+island on the left and Y's on the right. N joins the A pair's sources and
+XM3's drain on the high lane. Y runs from XM2's drain up into its island and
+down to XM4's drain along the low lane.
+"""
+
+from rampart.layout.draw import Canvas
+from rampart.layout.row import draw_row_frame
+from rampart.layout.schematic import read_devices
+from rampart.layout.stage import draw_loads, draw_output, join
+from rampart.layout.tree import bottom_drain, draw_tree, draw_upper, input_pin, output_tracks, tie
+
+NAME = "rampart_and2_1"
+SITES = 14
+
+
+def build():
+    canvas = Canvas(NAME)
+    devices = read_devices(NAME)
+    cell, ring_inner, _, _ = draw_row_frame(canvas, SITES)
+
+    # Loads, Y_N on the left
+    load_inverse, load_true = draw_loads(canvas, cell, devices["XM6"], devices["XM7"])
+
+    # A pair
+    first, _, third, fourth = output_tracks(canvas, (load_inverse, load_true), devices["XM1"])
+    xm1 = draw_upper(canvas, devices["XM1"], third, "left")
+    xm2 = draw_upper(canvas, devices["XM2"], fourth, "right")
+
+    # B pair and tail
+    drain_x = bottom_drain(canvas.rules, first, devices["XM1"])
+    tree = draw_tree(canvas, ring_inner, devices["XM4"], devices["XM3"], devices["XM5"], drain_x,
+                     fourth, ("B_N", "B"))
+
+    # N on the high lane
+    tie(canvas, tree.high, [xm1.right, xm2.left, tree.top.left])
+
+    # Outputs up to the rings, Y also down to XM4's drain
+    inverse_pin = draw_output(canvas, "Y_N", xm1.left, load_inverse.island, third)
+    true_pin = draw_output(canvas, "Y", xm2.right, load_true.island, fourth)
+    tie(canvas, tree.low, [tree.bottom.left, xm2.right])
+
+    # Inputs
+    columns = [xm1.left, xm2.right, inverse_pin, true_pin]
+    input_pin(canvas, "A", [xm1], columns)
+    input_pin(canvas, "A_N", [xm2], columns)
+    return canvas
