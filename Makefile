@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib block views test pytest signoff clean lock review references
+.PHONY: all gds magic islands extracted lef lib block views test pytest signoff clean lock review references sizing
 
 all: lef islands lib block
 
@@ -98,3 +98,7 @@ review: islands
 # Swing and stage current against errors in IREF and VSWREF, at the library's corners
 references: islands
 	signoff sim signoff/rampart.toml references
+
+# Lower pair's length against its drain-source voltage, on the schematics (R1)
+sizing:
+	$(PYTHON) benches/sizing/sweep.py

@@ -97,25 +97,50 @@ Cells
 Cell                Sites  Content
 ==================  =====  ========================================================================
 ``rampart_buf_1``   14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
+``rampart_and2_1``  14     Y = A & B, Y_N = !(A & B). The B pair (0.3 by 12 um) on a tail, the A pair (1 by 1 um) on its B branch, two loads
+``rampart_xor2_1``  14     Y = A ^ B, Y_N = !(A ^ B). The B pair on a tail, an A pair on each of its branches, crossed over to the outputs, two loads
+``rampart_dlat_1``  14     Q follows D while CLK is high and holds while it is low. The CLK pair on a tail, the D pair and the cross-coupled hold pair on its branches, two loads
 ``rampart_bias``    32     the replica bias block. Its VDD island and its 2 by 9 um VBP capacitor lie below the tracks, and its replica load and NMOS lie above them
 ``rampart_end``     2      row end, with via stacks that take VBN and VBP up to Metal4 straps
 ``rampart_fill_1``  1      filler, with a closed ring
 ==================  =====  ========================================================================
 
+Two-level trees
+~~~~~~~~~~~~~~~
+
+AND2, XOR2 and the latch stack one pair on another. The lower pair sits on the tail and the upper pairs on its drains. The lower device's drain-source voltage is then the difference of the two pairs' gate-source voltages, so the lower pair is drawn weaker than the upper one, longer and narrower, never wider (R1). The upper pairs are BUF's 1 by 1 um devices, and the lower pair is 0.3 um wide.
+
+``make sizing`` runs ``benches/sizing/sweep.py``, which sweeps the lower pair's length on the schematics inside the bias fixture, over every input state and both latch states. The table gives the least drain-source voltage of the conducting lower device, in units of UT at each corner's temperature. The three cells gave the same figures to two decimals, because the state that sets the least voltage is the same one in each.
+
+=====================  =====  =====  =====  =====  =====  =====
+Corner                 4 um   6 um   8 um   10 um  12 um  16 um
+=====================  =====  =====  =====  =====  =====  =====
+ss, 1.08 V, -40 C      2.86   4.05   4.87   5.51   6.04   6.92
+ss, 1.08 V, 125 C      2.02   2.60   3.06   3.45   3.79   4.36
+tt, 1.20 V, -40 C      2.95   4.15   4.99   5.63   6.17   7.05
+tt, 1.20 V, 125 C      2.05   2.63   3.10   3.49   3.82   4.40
+=====================  =====  =====  =====  =====  =====  =====
+
+The lower pairs are 0.3 by 12 um. They keep 3.79 UT at ss, 125 C on the schematic, 0.79 UT above the limit of 3 UT, where 8 um would keep only 3.06 UT. The stack rows of the specification hold the same figure after extraction.
+
 Ports
 -----
 
-=========  =========  ===============================================================
-Port       Direction  Meaning
-=========  =========  ===============================================================
-A, A_N     input      the input pair, at the logic levels above
-Y, Y_N     output     the output pair, Y_N the inverse of Y
-VBN        input      the tail bias, an output of ``rampart_bias``, on the row's Metal2 track
-VBP        input      the load bias, an output of ``rampart_bias``, on the row's Metal2 track
-IREF       input      the bias block's 10 nA reference, drawn out of the block
-VSWREF     input      the bias block's swing reference, one swing below VDD
-VDD, VSS   inout      the rails
-=========  =========  ===============================================================
+==========  =========  ===============================================================
+Port        Direction  Meaning
+==========  =========  ===============================================================
+A, A_N      input      the input pair, at the logic levels above
+B, B_N      input      the second input pair of AND2 and XOR2
+D, D_N      input      the data pair of the latch
+CLK, CLK_N  input      the clock pair of the latch, open while CLK is high
+Y, Y_N      output     the output pair, Y_N the inverse of Y
+Q, Q_N      output     the latch's output pair, Q_N the inverse of Q
+VBN         input      the tail bias, an output of ``rampart_bias``, on the row's Metal2 track
+VBP         input      the load bias, an output of ``rampart_bias``, on the row's Metal2 track
+IREF        input      the bias block's 10 nA reference, drawn out of the block
+VSWREF      input      the bias block's swing reference, one swing below VDD
+VDD, VSS    inout      the rails
+==========  =========  ===============================================================
 
 Bias block
 ----------

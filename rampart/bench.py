@@ -1,7 +1,7 @@
 # Specification benches
 """The benches of the specification rows, run by the sign-off as commands.
 
-    python -m rampart.bench swing|current|bias|loop|startup|step|references
+    python -m rampart.bench swing|stack|current|bias|loop|startup|step|references
 
 Each bench runs ngspice on the netlists that the sign-off hands over in
 $SIGNOFF_NETLIST, with the models of $SIGNOFF_HEADER, inside the bias fixture
@@ -25,6 +25,8 @@ import numpy as np
 
 from rampart.characterise.measure import MeasureError, greatest, least, read_wrdata
 from rampart.extract import ExtractError, evaluate, logical_lines, read_islands, split_words
+from rampart.functions import LATCHES
+from rampart.layout.schematic import SchematicError, read_devices
 from rampart.lef import LefError, read_ports
 from rampart.rules import SWING
 
@@ -39,6 +41,17 @@ JUNCTION = "ddnwpsub"
 
 # Stages on one bias block at most, from the plan's operating point
 FULL_ROW = 64
+
+# A latch's hold state: open for a while, the enable falls, the data turns over later
+HOLD_OPEN = 300e-6
+HOLD_TURN = 50e-6
+HOLD_EDGE = 1e-6
+HOLD_END = 700e-6
+HOLD_STEP = 2e-6
+
+# The tail's node in every schematic, and k over q
+TAIL_NODE = "T"
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 # Power-up ramp of VDD and IREF together, and the run's end as a multiple of the limit
 RAMP = 10e-6
@@ -275,6 +288,32 @@ def states(cell):
             for number in range(2 ** count)]
 
 
+@dataclass(frozen=True)
+class State:
+    """One state of a cell's true inputs. A hold state keeps the value that an open latch stored."""
+
+    label: str
+    vector: dict
+    stored: int = None
+
+
+def cell_states(cell):
+    """Return every input state of a cell, and for a latch both open and both holding states."""
+    latch = LATCHES.get(cell.name)
+    if latch is None:
+        return [State(f"s{number}", vector) for number, vector in enumerate(states(cell))]
+    data, enable = latch["data"], latch["enable"]
+    return ([State(f"open{value}", {data: value, enable: 1}) for value in (0, 1)]
+            + [State(f"hold{value}", {data: 1 - value, enable: 0}, value) for value in (0, 1)])
+
+
+def rail_value(state, rail):
+    """Return a rail's value, 0 or 1, in a state: a complement is the inverse of its pin."""
+    if rail.endswith("_N") and rail[:-2] in state.vector:
+        return 1 - state.vector[rail[:-2]]
+    return state.vector[rail]
+
+
 def node(port):
     return port.lower()
 
@@ -301,6 +340,53 @@ def alter_lines(cell, state, library, vdd, suffix=""):
     """Return the alter commands that move each input pair to a state."""
     return [f"alter {line.split()[0]} dc = {line.split()[3]}"
             for line in drive_lines(cell, state, library, vdd, suffix)]
+
+
+def sample_states(context, library, netlist, cell, probes, name):
+    """Return {state label: {probe: volts}} of a cell at rest in each of its states.
+
+    A state with a unique operating point is an op run. A latch's hold state is
+    a transient: the latch stores the value with its enable high, the enable
+    falls, the data turns over, and the probes are read at the end.
+    """
+    sources = [(pin, rail) for pin in cell.inputs for rail in (pin, f"{pin}_N")]
+    levels = {pin: input_levels(library, pin, context.vdd) for pin in cell.inputs}
+
+    def volts(state, rail):
+        low, high = levels[rail[:-2] if rail.endswith("_N") else rail]
+        return high if rail_value(state, rail) else low
+
+    def flat(value):
+        return f"[ 0 {value:.6f} 1 {value:.6f} ]"
+
+    body = [f"v{node(rail)} {node(rail)} 0 pwl(0 0 1 0)" for _, rail in sources] + [instance(cell), ".control"]
+    names = {}
+    for state in cell_states(cell):
+        if state.stored is None:
+            body += [f"alter @v{node(rail)}[pwl] = {flat(volts(state, rail))}" for _, rail in sources]
+            body.append("op")
+        else:
+            latch = LATCHES[cell.name]
+            opened = State("open", dict(state.vector, **{latch["data"]: state.stored, latch["enable"]: 1}))
+            for _, rail in sources:
+                start, end = volts(opened, rail), volts(state, rail)
+                at = HOLD_OPEN if rail.rstrip("_N") == latch["enable"] else HOLD_OPEN + HOLD_TURN
+                body.append(f"alter @v{node(rail)}[pwl] = [ 0 {start:.6f} {at:.6g} {start:.6f} "
+                            f"{at + HOLD_EDGE:.6g} {end:.6f} 1 {end:.6f} ]")
+            body.append(f"tran {HOLD_EDGE:.6g} {HOLD_END:.6g} 0 {HOLD_STEP:.6g}")
+        for number, probe in enumerate(probes):
+            label = f"{state.label}_p{number}"
+            value = probe if state.stored is None else f"{probe}[length({probe}) - 1]"
+            body += [f"let {label} = {value}", f"print {label}"]
+            names[label] = (state.label, probe)
+    body.append(".endc")
+    deck = deck_text(f"{name} of {cell.name}", context, netlist, library["fixture"], body)
+    values = read_values(run_ngspice(deck, context.folder, f"{name}_{cell.short}"), list(names),
+                         f"{name}_{cell.short}.out")
+    found = {}
+    for label, (state, probe) in names.items():
+        found.setdefault(state, {})[probe] = values[label]
+    return found
 
 
 # ngspice
@@ -381,37 +467,92 @@ def swing(context, library=None, subcircuits=None):
     subcircuits = subcircuits or netlist_cells(context)
     netlist = with_diodes(library, subcircuits)
     for cell in logic_cells(subcircuits):
-        combinations = states(cell)
-        report(f"swing of {cell.name}, {len(combinations)} input states, island diodes on")
-        body = [*drive_lines(cell, combinations[0], library, context.vdd), instance(cell), ".control"]
-        names = []
-        for number, state in enumerate(combinations):
-            body += alter_lines(cell, state, library, context.vdd) + ["op"]
-            for pin in cell.outputs:
-                for rail in (pin, f"{pin}_N"):
-                    name = f"s{number}_{node(rail)}"
-                    body += [f"let {name} = v({node(rail)})", f"print {name}"]
-                    names.append(name)
-        body += [".endc"]
-        deck = deck_text(f"swing of {cell.name}", context, netlist, library["fixture"], body)
-        output = run_ngspice(deck, context.folder, f"swing_{cell.short}")
-        values = read_values(output, names, f"swing_{cell.short}.out")
-        swings, highs = swing_levels(cell, combinations, values, context.vdd)
+        report(f"swing of {cell.name}, {len(cell_states(cell))} states, island diodes on")
+        rails = [rail for pin in cell.outputs for rail in (pin, f"{pin}_N")]
+        samples = sample_states(context, library, netlist, cell, [f"v({node(rail)})" for rail in rails], "swing")
+        swings, highs = swing_levels(cell, samples, context.vdd)
         figure(f"{cell.short}_least_mv", least(swings, "swing") * 1e3)
         figure(f"{cell.short}_most_mv", greatest(swings, "swing") * 1e3)
         figure(f"{cell.short}_high_mv", least(highs, "high level") * 1e3)
 
 
-def swing_levels(cell, combinations, values, vdd):
+def swing_levels(cell, samples, vdd):
     """Return the swing of each output pair in each state, and each high level less VDD."""
     swings, highs = [], []
-    for number, _ in enumerate(combinations):
+    for values in samples.values():
         for pin in cell.outputs:
-            true = values[f"s{number}_{node(pin)}"]
-            complement = values[f"s{number}_{node(pin)}_n"]
+            true, complement = values[f"v({node(pin)})"], values[f"v({node(pin)}_n)"]
             swings.append(abs(true - complement))
             highs.append(max(true, complement) - vdd)
     return swings, highs
+
+
+# Stack headroom
+
+def thermal_voltage(temperature):
+    """Return kT/q in volts at a temperature in C."""
+    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
+def lower_pair(cell, folder=SCHEMATICS):
+    """Return {gate rail: drain net} of a two-level cell's lower pair, or None for a one-level cell.
+
+    The lower pair is the two devices on the tail's node whose gates are inputs.
+    The cell has two levels if other devices stand on their drains.
+    """
+    try:
+        devices = read_devices(cell.name, folder)
+    except SchematicError as error:
+        raise BenchError(str(error)) from error
+    rails = {rail for pin in cell.inputs for rail in (pin, f"{pin}_N")}
+    found = {device.nets[1]: device.nets[0] for device in devices.values()
+             if device.kind == "nmos" and device.nets[2] == TAIL_NODE and device.nets[1] in rails}
+    if len(found) != 2:
+        raise BenchError(f"{cell.name}: {len(found)} devices with an input gate on node {TAIL_NODE}, "
+                         f"not a pair")
+    upper = [device for device in devices.values() if device.kind == "nmos" and device.nets[2] in found.values()]
+    return found if upper else None
+
+
+def probe_of(cell, net):
+    """Return the probe of a cell's net in the deck: a port's node, or an inner net of xdut."""
+    return f"v({node(net)})" if net in cell.ports else f"v(xdut.{node(net)})"
+
+
+def least_headroom(cell, samples, pair, temperature):
+    """Return the least drain-source voltage of the conducting lower device, in units of UT."""
+    headrooms = []
+    for label, values in samples.items():
+        state = next(state for state in cell_states(cell) if state.label == label)
+        conducting = [rail for rail in pair if rail_value(state, rail)]
+        if len(conducting) != 1:
+            raise BenchError(f"{cell.name}: {len(conducting)} lower devices conduct in state {label}")
+        probes = [probe_of(cell, pair[conducting[0]]), probe_of(cell, TAIL_NODE)]
+        missing = [probe for probe in probes if probe not in values]
+        if missing:
+            raise BenchError(f"{cell.name}: no value of {', '.join(missing)} in state {label}")
+        headrooms.append((values[probes[0]] - values[probes[1]]) / thermal_voltage(temperature))
+    return least(headrooms, f"headroom of {cell.name}")
+
+
+def stack(context, library=None, subcircuits=None):
+    """Least drain-source voltage of the conducting lower device of every two-level cell, in UT."""
+    library = library or configuration()
+    subcircuits = subcircuits or netlist_cells(context)
+    netlist = with_diodes(library, subcircuits)
+    measured = 0
+    for cell in logic_cells(subcircuits):
+        pair = lower_pair(cell)
+        if pair is None:
+            report(f"{cell.name} has one level, so no stack")
+            continue
+        probes = [probe_of(cell, net) for net in (*pair.values(), TAIL_NODE)]
+        report(f"stack of {cell.name}, {len(cell_states(cell))} states")
+        samples = sample_states(context, library, netlist, cell, probes, "stack")
+        figure(f"{cell.short}_vds_ut", least_headroom(cell, samples, pair, context.temp))
+        measured += 1
+    if not measured:
+        raise BenchError("the netlist holds no two-level cell")
 
 
 def current(context, library=None, subcircuits=None):
@@ -738,7 +879,7 @@ def ramped(line):
 
 # Command line
 
-BENCHES = {"swing": swing, "current": current, "bias": headroom, "loop": loop,
+BENCHES = {"swing": swing, "stack": stack, "current": current, "bias": headroom, "loop": loop,
            "startup": startup, "step": step, "references": references}
 
 

@@ -67,9 +67,9 @@ BUFFER = bench.LogicCell("rampart_buf_1", ("A", "A_N", "Y", "Y_N", "VBN", "VBP",
 @pytest.mark.parametrize("first, second", [((1.198, 0.910), (0.905, 1.190)),
                                            ((0.905, 1.190), (1.198, 0.910))])
 def test_swing_levels_pick_each_state(first, second):
-    values = {"s0_y": first[0], "s0_y_n": first[1], "s1_y": second[0], "s1_y_n": second[1]}
-    print(f"two states of a BUF with unequal swings: {values}")
-    swings, highs = bench.swing_levels(BUFFER, [{"A": 0}, {"A": 1}], values, 1.2)
+    samples = {"s0": {"v(y)": first[0], "v(y_n)": first[1]}, "s1": {"v(y)": second[0], "v(y_n)": second[1]}}
+    print(f"two states of a BUF with unequal swings: {samples}")
+    swings, highs = bench.swing_levels(BUFFER, samples, 1.2)
     assert bench.least(swings, "swing") == pytest.approx(0.285)
     assert bench.greatest(swings, "swing") == pytest.approx(0.288)
     assert bench.least(highs, "high") == pytest.approx(-0.010)
@@ -270,3 +270,62 @@ def test_settling_band_edges(final, settles):
     else:
         with pytest.raises(bench.NoSettling):
             bench.settling_time(time, swing, 0.27, 0.33)
+
+
+# Stack headroom
+
+AND2 = bench.LogicCell("rampart_and2_1", ("A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"),
+                       ("A", "B"), ("Y",))
+
+
+def test_thermal_voltage_ratio():
+
+    # The same voltage counts 233.15 / 398.15 = 0.586 times as many UT at 125 C as at -40 C
+    ratio = bench.thermal_voltage(-40) / bench.thermal_voltage(125)
+    print(f"UT at -40 C over UT at 125 C: {ratio:.4f}")
+    assert ratio == pytest.approx(233.15 / 398.15, rel=1e-9)
+    assert bench.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.130, 0.100), (0.100, 0.130)])
+def test_least_headroom_in_both_orders(first, second):
+    pair = {"B": "N", "B_N": "Y"}
+    samples = {"s0": {"v(xdut.n)": 0.50, "v(y)": 0.95, "v(xdut.t)": 0.90 - second},
+               "s1": {"v(xdut.n)": 0.50, "v(y)": 0.95, "v(xdut.t)": 0.90 - second},
+               "s2": {"v(xdut.n)": 0.30 + first, "v(y)": 0.95, "v(xdut.t)": 0.30},
+               "s3": {"v(xdut.n)": 0.30 + second, "v(y)": 0.95, "v(xdut.t)": 0.30}}
+    print(f"two states with B high and drain-source voltages {first} and {second} V")
+    found = bench.least_headroom(AND2, samples, pair, 125)
+    hand = min(first, second) / bench.thermal_voltage(125)
+    assert found == pytest.approx(hand, rel=1e-9)
+
+
+def test_headroom_of_a_missing_probe_fails():
+    pair = {"B": "N", "B_N": "Y"}
+    print("a state whose drain was not read")
+    with pytest.raises(bench.BenchError, match=r"no value of v\(xdut.n\) in state s3"):
+        bench.least_headroom(AND2, {"s3": {"v(xdut.t)": 0.3}}, pair, 125)
+
+
+def test_stack_log_with_a_garbled_or_missing_line_fails():
+    names = ["s3_p0", "s3_p1", "s3_p2"]
+    print("a stack log with a garbled value, and one without the tail's line")
+    with pytest.raises(bench.BenchError, match="cannot read s3_p2"):
+        bench.read_values("s3_p0 = 0.43\ns3_p1 = 0.95\ns3_p2 = 0.3O\n", names, "stack_and2.out")
+    with pytest.raises(bench.BenchError, match="no value for s3_p2"):
+        bench.read_values("s3_p0 = 0.43\ns3_p1 = 0.95\n", names, "stack_and2.out")
+
+
+def test_lower_pairs_from_the_schematics():
+    print("lower pairs of AND2, XOR2 and DLAT, and none for BUF")
+    assert bench.lower_pair(bench.logic_cell("rampart_and2_1")) == {"B": "N", "B_N": "Y"}
+    assert bench.lower_pair(bench.logic_cell("rampart_xor2_1")) == {"B": "N1", "B_N": "N2"}
+    assert bench.lower_pair(bench.logic_cell("rampart_dlat_1")) == {"CLK": "S", "CLK_N": "H"}
+    assert bench.lower_pair(bench.logic_cell("rampart_buf_1")) is None
+
+
+def test_latch_states_hold_both_values():
+    labels = [(state.label, state.vector, state.stored) for state in bench.cell_states(bench.logic_cell("rampart_dlat_1"))]
+    print(labels)
+    assert labels == [("open0", {"D": 0, "CLK": 1}, None), ("open1", {"D": 1, "CLK": 1}, None),
+                      ("hold0", {"D": 1, "CLK": 0}, 0), ("hold1", {"D": 0, "CLK": 0}, 1)]

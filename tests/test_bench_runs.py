@@ -187,3 +187,27 @@ def test_swing_against_a_transfer_sweep(loop_run, tmp_path, capsys):
     swept = bench.read_values(output, ["ends"], "transfer.out")["ends"] * 1e3
     print(f"swing bench {least:.2f} mV, transfer sweep at A high {swept:.2f} mV")
     assert swept == pytest.approx(least, rel=0.02)
+
+
+def test_and2_stack_against_an_operating_point(loop_run, tmp_path, capsys):
+    subcircuits = bench.read_subcircuits(
+        "\n".join((ROOT / "build" / "islands" / f"{cell}.spice").read_text()
+                  for cell in (bench.BIAS_CELL, "rampart_and2_1")), "islands")
+    context = bench_context(loop_run, tmp_path)
+    bench.stack(context, subcircuits=subcircuits)
+    figure = float(re.search(r"^and2_vds_ut = (\S+)$", capsys.readouterr().out, re.MULTILINE)[1])
+
+    # Print the lower device's two nodes with A and B high, with no island diodes
+    library = bench.configuration()
+    low, high = bench.input_levels(library, "A", VDD)
+    netlist = "\n".join(bench.with_lines(subcircuit, []) for subcircuit in subcircuits.values())
+    body = [f"va a 0 {high}", f"va_n a_n 0 {low}", f"vb b 0 {high}", f"vb_n b_n 0 {low}",
+            "xdut a a_n b b_n y y_n vbn vbp vdd vss rampart_and2_1",
+            ".control", "op", "let drain = v(xdut.n)", "let source = v(xdut.t)", "print drain source", ".endc"]
+    output = bench.run_ngspice(bench.deck_text("AND2 at A = B = 1", context, netlist, library["fixture"], body),
+                               tmp_path, "operating_point")
+    nodes = bench.read_values(output, ["drain", "source"], "operating_point.out")
+    hand = (nodes["drain"] - nodes["source"]) / bench.thermal_voltage(TEMPERATURE)
+    print(f"AND2 at A = B = 1: drain {nodes['drain']:.4f} V, source {nodes['source']:.4f} V, "
+          f"{hand:.3f} UT; the stack bench gives {figure:.3f} UT over every state")
+    assert figure == pytest.approx(hand, rel=0.05)

@@ -142,11 +142,11 @@ def measured_buffer(**changes):
     """Return a complete made-up measurement of BUF."""
     delays = np.full((len(SLEWS), len(LOADS)), 700e-9)
     energy = np.full((len(SLEWS), len(LOADS)), -1e-15)
-    tables = {(rail, "A", ()): {"cell_rise": delays, "rise_transition": 2 * delays,
+    tables = {(rail, "A", (), "arc"): {"cell_rise": delays, "rise_transition": 2 * delays,
                                 "cell_fall": delays / 2, "fall_transition": delays}
               for rail in ("Y", "Y_N")}
     measured = {"tables": tables,
-                "energies": {(rail, "A", ()): {"rise": energy, "fall": energy} for rail in ("Y", "Y_N")},
+                "energies": {(rail, "A", (), "arc"): {"rise": energy, "fall": energy} for rail in ("Y", "Y_N")},
                 "leakage": {(("A", 0),): 12e-9, (("A", 1),): 12.2e-9},
                 "capacitance": {"A": 2.6e-15, "A_N": 2.5e-15}}
     measured.update(changes)
@@ -177,14 +177,14 @@ def test_liberty_with_a_missing_measurement_fails(change, says):
 
 def test_liberty_with_a_garbled_measurement_fails():
     garbled = measured_buffer()
-    broken = garbled["tables"][("Y", "A", ())]["cell_rise"].copy()
+    broken = garbled["tables"][("Y", "A", (), "arc")]["cell_rise"].copy()
     broken[1, 2] = np.nan
-    garbled["tables"][("Y", "A", ())] = dict(garbled["tables"][("Y", "A", ())], cell_rise=broken)
+    garbled["tables"][("Y", "A", (), "arc")] = dict(garbled["tables"][("Y", "A", (), "arc")], cell_rise=broken)
     print("writing BUF with a table entry that is not a number")
     with pytest.raises(liberty.LibertyError, match="not a finite number"):
         liberty.cell_text(cell("rampart_buf_1"), garbled, 254.016)
     short = measured_buffer()
-    short["tables"][("Y", "A", ())] = dict(short["tables"][("Y", "A", ())],
+    short["tables"][("Y", "A", (), "arc")] = dict(short["tables"][("Y", "A", (), "arc")],
                                            cell_fall=np.zeros((2, 2)))
     with pytest.raises(liberty.LibertyError, match="not 4 by 4"):
         liberty.cell_text(cell("rampart_buf_1"), short, 254.016)
@@ -211,9 +211,9 @@ def library_file(tmp_path, measured):
 
 def test_verilog_delays_come_from_the_table(tmp_path):
     measured = measured_buffer()
-    rise = measured["tables"][("Y", "A", ())]["cell_rise"].copy()
+    rise = measured["tables"][("Y", "A", (), "arc")]["cell_rise"].copy()
     rise[0, 1] = 812.3e-9
-    measured["tables"][("Y", "A", ())] = dict(measured["tables"][("Y", "A", ())], cell_rise=rise)
+    measured["tables"][("Y", "A", (), "arc")] = dict(measured["tables"][("Y", "A", (), "arc")], cell_rise=rise)
     text = verilog.verilog_text(library_file(tmp_path, measured))
     print(text)
     assert "(A => Y) = (812.3, 350.0);" in text

@@ -163,3 +163,60 @@ def test_chain_against_ngspice_measures(tmp_path):
     assert measured["crossing"] == pytest.approx(found["crossing"], rel=0.03)
     assert measured["settle"] >= found["settle"] * 0.97
     assert measured["settle"] == pytest.approx(found["settle"], rel=0.25)
+
+
+def rate_case(tmp_path):
+    """Return the built rate of AND2 at tt, 27 C, its output's capacitance at fan-out 4, and its levels."""
+    pickle = BUILT / "characterise" / "measurements.pickle"
+    assert pickle.is_file(), f"no measurements {pickle}: run make first"
+    import pickle as pickling
+    measured = pickling.loads(pickle.read_bytes())["rampart_and2_1", TYPICAL.name]
+    chain = measured["chain"]
+    rate = 1 / (chain[(4, "rise")]["settle"] + chain[(4, "fall")]["settle"])
+
+    # Add up the extracted capacitors on Y and four BUF inputs from the built Liberty
+    total = 0.0
+    for line in (BUILT / "extracted" / "rampart_and2_1.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and "Y" in words[1:3]:
+            total += float(words[3])
+    group = buffer_group(built_library(TYPICAL.name))
+    pin = next(child for child in children(group, "pin") if child[1] == "A")
+    capacitance = total + 4 * float(pin[2]["capacitance"]) * 1e-15
+    return rate, capacitance, measured["levels"]
+
+
+@pytest.mark.xfail(strict=True, reason="a linear load of VSW / I leaves out that the bulk-drain load conducts "
+                                       "only a few nanosiemens near VDD, so it overstates the rate about 2.7 times (R11)")
+def test_rate_against_a_linear_load(tmp_path):
+    rate, capacitance, levels = rate_case(tmp_path)
+
+    # Each toggle settles one rising rail within 10%: ln 10 time constants of VSW / I times C
+    constant = levels["swing"] / TAIL_CURRENT * capacitance
+    hand = 1 / (2 * np.log(10) * constant)
+    print(f"AND2 at fan-out 4: {capacitance * 1e15:.2f} fF, built rate {rate / 1e3:.1f} kHz, "
+          f"linear load {hand / 1e3:.1f} kHz")
+    assert rate == pytest.approx(hand, rel=0.40, abs=0)
+
+
+def test_rate_against_the_load_curve(tmp_path):
+    rate, capacitance, levels = rate_case(tmp_path)
+
+    # Sweep one load on the bias block's VBP, as a second simulation of the load alone
+    lines = deck_head(TYPICAL, "one load against its output") + [
+        "vout out 0 0.9", "xload out vbp vdd out sg13_hv_pmos w=0.3u l=4u ng=1 m=1",
+        ".control", "set wr_singlescale", "set wr_vecnames", "dc vout 0.85 1.2 0.0005",
+        "let load = i(vout)", "wrdata load.txt load", ".endc", ".end"]
+    run_deck(tmp_path, lines, "load")
+    curve = read_waves(tmp_path / "load.txt", 1.2)
+    volts, amperes = curve["v-sweep"], curve["load"]
+
+    # Each toggle settles one rising rail within 10%: C times the integral of dV over the load's current
+    high = TYPICAL.vdd + levels["high"]
+    low = high - levels["swing"]
+    path = np.linspace(low, high - 0.1 * levels["swing"], 4000)
+    rise = capacitance * np.trapezoid(1 / np.interp(path, volts, amperes), path)
+    hand = 1 / (2 * rise)
+    print(f"AND2 at fan-out 4: {capacitance * 1e15:.2f} fF, rising rail settles in {rise * 1e6:.2f} us; "
+          f"built rate {rate / 1e3:.1f} kHz, load curve {hand / 1e3:.1f} kHz")
+    assert rate == pytest.approx(hand, rel=0.40, abs=0)

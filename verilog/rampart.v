@@ -17,6 +17,77 @@ module rampart_buf_1 (A, A_N, Y, Y_N, VBN, VBP);
   endspecify
 endmodule
 
+module rampart_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
+  input A, A_N, B, B_N, VBN, VBP;
+  output Y, Y_N;
+  assign Y = A & B;
+  assign Y_N = ~(A & B);
+
+  specify
+    (A => Y) = (811.1, 361.8);
+    (A_N => Y) = (811.1, 361.8);
+    (B => Y) = (863.9, 412.0);
+    (B_N => Y) = (863.9, 412.0);
+    (A => Y_N) = (769.5, 342.4);
+    (A_N => Y_N) = (769.5, 342.4);
+    (B => Y_N) = (861.8, 429.8);
+    (B_N => Y_N) = (861.8, 429.8);
+  endspecify
+endmodule
+
+module rampart_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
+  input A, A_N, B, B_N, VBN, VBP;
+  output Y, Y_N;
+  assign Y = A ^ B;
+  assign Y_N = ~(A ^ B);
+
+  specify
+    (A => Y) = (776.5, 344.0);
+    (A_N => Y) = (776.5, 344.0);
+    (A => Y) = (775.3, 342.7);
+    (A_N => Y) = (775.3, 342.7);
+    (B => Y) = (901.4, 457.8);
+    (B_N => Y) = (901.4, 457.8);
+    (B => Y) = (905.0, 461.5);
+    (B_N => Y) = (905.0, 461.5);
+    (A => Y_N) = (859.4, 372.1);
+    (A_N => Y_N) = (859.4, 372.1);
+    (A => Y_N) = (858.3, 368.8);
+    (A_N => Y_N) = (858.3, 368.8);
+    (B => Y_N) = (992.3, 490.8);
+    (B_N => Y_N) = (992.3, 490.8);
+    (B => Y_N) = (986.1, 483.5);
+    (B_N => Y_N) = (986.1, 483.5);
+  endspecify
+endmodule
+
+module rampart_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
+  input D, D_N, CLK, CLK_N, VBN, VBP;
+  output Q, Q_N;
+  reg IQ;
+  wire IQN = ~IQ;
+
+  always @* if (CLK) IQ = D;
+
+  assign Q = IQ;
+  assign Q_N = IQN;
+
+  specify
+    (D => Q) = (1023.3, 435.6);
+    (D_N => Q) = (1023.3, 435.6);
+    (CLK => Q) = (1101.7, 541.1);
+    (CLK_N => Q) = (1101.7, 541.1);
+    (D => Q_N) = (932.2, 406.6);
+    (D_N => Q_N) = (932.2, 406.6);
+    (CLK => Q_N) = (1012.3, 510.6);
+    (CLK_N => Q_N) = (1012.3, 510.6);
+    $setuphold(negedge CLK, D, 448.1, -343.7);
+    $setuphold(posedge CLK_N, D, 448.1, -343.7);
+    $setuphold(negedge CLK, D_N, 448.1, -320.6);
+    $setuphold(posedge CLK_N, D_N, 448.1, -320.6);
+  endspecify
+endmodule
+
 module rampart_end (VBN, VBP);
   input VBN, VBP;
 endmodule

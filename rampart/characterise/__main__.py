@@ -51,7 +51,7 @@ def session(task):
     started = time.monotonic()
     run = Session(cell(name), corner, library, netlists, step)
     measured = run.run(_worker["folder"] / f"{name}.{corner.name}")
-    return name, corner.name, measured, len(run.trials), time.monotonic() - started
+    return name, corner.name, measured, run.runs, time.monotonic() - started
 
 
 def characterised_cells(names):

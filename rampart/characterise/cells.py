@@ -11,11 +11,7 @@ import re
 from dataclasses import dataclass
 
 from rampart.bench import BenchError, logic_cell
-
-# Functions of the true outputs; each complement is the inverse
-FUNCTIONS = {
-    "rampart_buf_1": {"Y": "A"},
-}
+from rampart.functions import FUNCTIONS, LATCHES
 
 
 class CellError(Exception):
@@ -39,18 +35,24 @@ class Cell:
     inputs: tuple
     outputs: tuple
     functions: dict
+    latch: dict = None
 
     def value(self, pin, state):
-        """Return an output's value (0 or 1) for a state of the true inputs."""
+        """Return an output's value (0 or 1) for a state of the true inputs, or None where a latch holds."""
         if pin.endswith("_N") and pin[:-2] in self.functions:
-            return 1 - self.value(pin[:-2], state)
+            value = self.value(pin[:-2], state)
+            return None if value is None else 1 - value
+        if self.latch and not state[self.latch["enable"]]:
+            return None
         return int(evaluate(self.functions[pin], state))
 
     def states(self):
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
     def function(self, pin):
-        """Return an output's function in Liberty's syntax."""
+        """Return an output's function in Liberty's syntax; a latch's outputs are its state IQ and IQN."""
+        if self.latch:
+            return "IQN" if pin.endswith("_N") else "IQ"
         if pin.endswith("_N") and pin[:-2] in self.functions:
             return f"!({self.functions[pin[:-2]]})" if len(self.inputs) > 1 else f"!{self.functions[pin[:-2]]}"
         return self.functions[pin]
@@ -65,7 +67,7 @@ class Cell:
                     side = dict(zip(others, bits))
                     low = self.value(pin, side | {related: 0})
                     high = self.value(pin, side | {related: 1})
-                    if low != high:
+                    if None not in (low, high) and low != high:
                         sense = "positive_unate" if high > low else "negative_unate"
                         found.append(Arc(pin, related, sense, tuple(sorted(side.items()))))
         return found
@@ -144,4 +146,8 @@ def cell(name):
         raise CellError(str(error)) from error
     if sorted(FUNCTIONS[name]) != sorted(pairs.outputs):
         raise CellError(f"{name}: functions for {sorted(FUNCTIONS[name])}, outputs {sorted(pairs.outputs)}")
-    return Cell(name, pairs.ports, pairs.inputs, pairs.outputs, FUNCTIONS[name])
+    latch = LATCHES.get(name)
+    if latch and (latch["data"] not in pairs.inputs or latch["enable"] not in pairs.inputs
+                  or latch["output"] not in pairs.outputs):
+        raise CellError(f"{name}: the latch's pins {latch} are not its pairs")
+    return Cell(name, pairs.ports, pairs.inputs, pairs.outputs, FUNCTIONS[name], latch)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rampart.characterise.session import LOADS, SLEWS
+from rampart.characterise.session import CONSTRAINT_SLEWS, LOADS, SLEWS
 
 GENERATOR = "rampart.characterise"
 TIME = 1e-9
@@ -81,18 +81,18 @@ def cell_text(cell, measured, area):
                   f"      value : {watts / POWER:.6g};", "      related_pg_pin : VDD;", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    if cell.latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
+                  f'      data_in : "{cell.latch["data"]}";', "    }"]
 
     # Pins in the schematic's order
-    capacitance = measured.get("capacitance", {})
-    tables = measured.get("tables", {})
-    energies = measured.get("energies", {})
     true_inputs = {rail: pin for pin in cell.inputs for rail in (pin, f"{pin}_N")}
     outputs = [rail for output in cell.outputs for rail in (output, f"{output}_N")]
     for port in cell.ports:
         if port in true_inputs:
-            lines += input_pin(cell, port, true_inputs[port], capacitance)
+            lines += input_pin(cell, port, true_inputs[port], measured)
         elif port in outputs:
-            lines += output_pin(cell, port, tables, energies)
+            lines += output_pin(cell, port, measured)
         elif port in ("VBN", "VBP"):
             lines += [f"    pin ({port}) {{", "      direction : input;", "      related_power_pin : VDD;",
                       "      related_ground_pin : VSS;", "    }"]
@@ -102,52 +102,105 @@ def cell_text(cell, measured, area):
     return "\n".join(lines)
 
 
-def input_pin(cell, rail, pin, capacitance):
-    """Return the lines of one input rail."""
+def input_pin(cell, rail, pin, measured):
+    """Return the lines of one input rail: its capacitance, and a latch's data constraints."""
+    capacitance = measured.get("capacitance", {})
     if rail not in capacitance or not np.isfinite(capacitance[rail]) or capacitance[rail] <= 0:
         raise LibertyError(f"{cell.name}: no input capacitance of {rail}")
     lines = [f"    pin ({rail}) {{", "      direction : input;"]
     if rail == pin:
         lines.append(f'      complementary_pin : "{pin}_N";')
-    return lines + ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                    f"      capacitance : {capacitance[rail] / CAPACITANCE:.6g};", "    }"]
+    lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+              f"      capacitance : {capacitance[rail] / CAPACITANCE:.6g};"]
+    if cell.latch and pin == cell.latch["data"]:
+        lines += constraint_groups(cell, rail, measured)
+    return lines + ["    }"]
 
 
-def output_pin(cell, rail, tables, energies):
+def constraint_groups(cell, rail, measured):
+    """Return the setup and hold of a data rail against the closing edge of each enable rail.
+
+    The enable closes as it falls, which is its complement's rise. A data rail's
+    rise is the true data's rise, or its fall for the complement.
+    """
+    found = measured.get("constraints", {})
+    enable = cell.latch["enable"]
+    inverted = rail.endswith("_N")
+    lines = []
+    for related, edge in ((enable, "falling"), (f"{enable}_N", "rising")):
+        for kind in ("setup", "hold"):
+            lines += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_type : {kind}_{edge};"]
+            for name, value in (("rise_constraint", 1), ("fall_constraint", 0)):
+                key = (kind, value ^ inverted)
+                if key not in found:
+                    raise LibertyError(f"{cell.name}: no {kind} of {cell.latch['data']}={key[1]}")
+                values = np.asarray(found[key], float)
+                if values.shape != (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)) or not np.isfinite(values).all():
+                    raise LibertyError(f"{cell.name}: the {kind} table of {cell.latch['data']}={key[1]} is garbled")
+                lines.append(table_text(name, "constraint_template", values / TIME, "        "))
+            lines.append("      }")
+    return lines
+
+
+def arcs_of(cell, rail):
+    """Return the timing arcs of an output rail: (key, related, sense, timing type, when)."""
+    arcs = [arc for arc in cell.arcs() if arc.pin == rail]
+    found = []
+    for arc in arcs:
+        twins = sum(1 for other in arcs if other.related == arc.related) > 1
+        when = condition(arc.side) if twins else None
+        key = (rail, arc.related, arc.side, "arc")
+        found += [(key, arc.related, arc.sense, "combinational", when),
+                  (key, f"{arc.related}_N", opposite(arc.sense), "combinational", when)]
+    if cell.latch:
+        key = (rail, cell.latch["enable"], (), "clock")
+        found += [(key, cell.latch["enable"], None, "rising_edge", None),
+                  (key, f"{cell.latch['enable']}_N", None, "falling_edge", None)]
+    return found
+
+
+def output_pin(cell, rail, measured):
     """Return the lines of one output rail: its function, timing and internal energy."""
+    tables, energies = measured.get("tables", {}), measured.get("energies", {})
     lines = [f"    pin ({rail}) {{", "      direction : output;", f'      function : "{cell.function(rail)}";',
              "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
              f"      max_capacitance : {LOADS[-1] / CAPACITANCE:.6g};"]
-    arcs = [arc for arc in cell.arcs() if arc.pin == rail]
+    arcs = arcs_of(cell, rail)
     if not arcs:
         raise LibertyError(f"{cell.name}: no arc reaches {rail}")
-    for arc in arcs:
-        key = (rail, arc.related, arc.side)
+    for key, related, sense, kind, when in arcs:
         if key not in tables:
-            raise LibertyError(f"{cell.name}: no tables of {arc.related} to {rail}")
+            raise LibertyError(f"{cell.name}: no tables of {key[1]} to {rail}")
         found = tables[key]
-        for related, sense in ((arc.related, arc.sense), (f"{arc.related}_N", opposite(arc.sense))):
-            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
-                      "        timing_type : combinational;"]
-            if arc.side:
-                lines.append(f'        when : "{condition(arc.side)}";')
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                if name not in found:
-                    raise LibertyError(f"{cell.name}: no {name} of {arc.related} to {rail}")
-                values = numbers(found[name], TIME, f"{cell.name} {name} of {arc.related} to {rail}")
-                if name.endswith("transition") and (values <= 0).any():
-                    raise LibertyError(f"{cell.name}: a {name} of {arc.related} to {rail} is not positive")
-                lines.append(table_text(name, "delay_template", values, "        "))
-            lines.append("      }")
+        lines += ["      timing () {", f'        related_pin : "{related}";']
+        if sense:
+            lines.append(f"        timing_sense : {sense};")
+        lines.append(f"        timing_type : {kind};")
+        if when:
+            lines.append(f'        when : "{when}";')
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if name not in found:
+                raise LibertyError(f"{cell.name}: no {name} of {key[1]} to {rail}")
+            values = numbers(found[name], TIME, f"{cell.name} {name} of {key[1]} to {rail}")
+            if name.endswith("transition") and (values <= 0).any():
+                raise LibertyError(f"{cell.name}: a {name} of {key[1]} to {rail} is not positive")
+            lines.append(table_text(name, "delay_template", values, "        "))
+        lines.append("      }")
+
+    # Energy from each true input's arcs, once for each side state
+    for key, related, sense, kind, when in arcs:
+        if related != key[1]:
+            continue
         energy = energies.get(key)
         if not energy or set(energy) != {"rise", "fall"}:
-            raise LibertyError(f"{cell.name}: no rise and fall energy of {arc.related} to {rail}")
-        lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-        if arc.side:
-            lines.append(f'        when : "{condition(arc.side)}";')
-        for kind in ("rise", "fall"):
-            values = numbers(energy[kind], ENERGY, f"{cell.name} {kind} energy of {arc.related} to {rail}")
-            lines.append(table_text(f"{kind}_power", "energy_template", values, "        "))
+            raise LibertyError(f"{cell.name}: no rise and fall energy of {key[1]} to {rail}")
+        lines += ["      internal_power () {", f'        related_pin : "{related}";']
+        if when:
+            lines.append(f'        when : "{when}";')
+        for edge in ("rise", "fall"):
+            values = numbers(energy[edge], ENERGY, f"{cell.name} {edge} energy of {key[1]} to {rail}")
+            lines.append(table_text(f"{edge}_power", "energy_template", values, "        "))
         lines.append("      }")
     return lines + ["    }"]
 
@@ -175,6 +228,7 @@ def library_text(corner, cells, plain, netlists):
     """Return a whole Liberty file: its header, templates and cells."""
     name = f"rampart_{corner.name}"
     slews = ", ".join(f"{slew / TIME:.6g}" for slew in SLEWS)
+    constraint = ", ".join(f"{slew / TIME:.6g}" for slew in CONSTRAINT_SLEWS)
     loads = ", ".join(f"{load / CAPACITANCE:.6g}" for load in LOADS)
     lines = [f"/* {name}.lib, generated by {GENERATOR}; do not edit.",
              f"   Made by `make characterise` from the netlists of `signoff extract` in {netlists},",
@@ -200,6 +254,9 @@ def library_text(corner, cells, plain, netlists):
              f'    index_2 ("{loads}");', "  }",
              "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
-             f'    index_2 ("{loads}");', "  }"]
+             f'    index_2 ("{loads}");', "  }",
+             "  lu_table_template (constraint_template) {", "    variable_1 : related_pin_transition;",
+             "    variable_2 : constrained_pin_transition;", f'    index_1 ("{constraint}");',
+             f'    index_2 ("{constraint}");', "  }"]
     lines += cells + plain + ["}"]
     return "\n".join(lines) + "\n"

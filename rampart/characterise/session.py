@@ -1,12 +1,18 @@
 # Characterisation session
 """One ngspice session for one cell at one corner.
 
-The deck holds the bias fixture, four copies of the cell with one output load
-each, and two chains for the cell table: a BUF drives the cell, which drives
-one or four BUFs. Every copy has its own supply and input sources. Each
+The deck holds four copies of the cell with one output load each, and two
+chains for the cell table: a BUF drives the cell, which drives one or four
+BUFs. Every copy has its own supply, input sources and bias fixture. Each
 transient moves one input pair with one slew, so it gives a whole row of
-four loads of every table that the move reaches (R10). The runs use the
-sign-off's own simulator tolerances.
+four loads of every table that the move reaches (R10). A latch also has its
+clock arcs, and its setup and hold against the closing clock edge, which a
+search with a fixed number of steps finds for the four points of a two by two
+table at once. ngspice runs in pipe mode, so that one session serves every
+transient and the search. The session loads two circuits, the four copies
+and the two chains, so that a transient simulates only the copies it moves.
+The runs use the sign-off's own simulator tolerances and its way of timing a
+trial.
 """
 
 import os
@@ -17,13 +23,21 @@ from pathlib import Path
 
 import numpy as np
 
-from rampart.bench import BUFFER_CELL, BIAS_CELL, input_levels
+from rampart.bench import BIAS_CELL, BUFFER_CELL, input_levels
 from rampart.characterise import measure
 from rampart.characterise.cells import Cell
 
 # Table indices, the same at every corner
 SLEWS = (0.2e-6, 0.8e-6, 3.2e-6, 12.8e-6)
 LOADS = (1e-15, 4e-15, 16e-15, 64e-15)
+
+# Indices of the two by two constraint tables: the clock's slew, then the data's
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
+
+# Steps of each setup and hold search, after the two ends of its bracket, and the time that a
+# race is given after its last edge to decide what the latch holds
+SEARCH_STEPS = 8
+RACE_SETTLE = 20e-6
 
 # Fan-outs of the cell table, in BUF inputs, and the slew that drives their first BUF
 FANOUTS = (1, 4)
@@ -34,11 +48,22 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LIGHT = 2e-15
 POINTS = 20
 
+# The quick edges that only lead up to a measurement, as a share of a step
+QUICK_PER_STEP = 1 / 200
+
 # A settled output is within this share of its swing of its end level
 SETTLED = 0.10
 
 # Ramp of a straight input edge: 20% to 80% of the swing in one slew
 RAMP_PER_SLEW = 1 / 0.6
+
+# The fixture's sources and nodes, and a frequency well below the loop's for the bias pins
+BIAS_SUPPLY = "vbias_supply"
+BIAS_SWING = "vbias_swing"
+BIAS_IREF = "bias_iref"
+FIXTURE_NODES = ("bias_vdd", "bias_iref", "bias_vswref", "vbn", "vbp")
+PROBE_FREQUENCY = 1e3
+BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
 
 
 class SessionError(Exception):
@@ -55,18 +80,24 @@ class Corner:
 
 @dataclass
 class Trial:
-    """One transient: the input pair that moves, its edge and slew, and the side state."""
+    """One transient. Each active copy starts in a state and makes events: (pin, time of its
+    50% crossing, slew, new value). The last event is the one that is measured."""
 
     name: str
+    kind: str
     related: str
-    rising: bool
-    slew: float
     side: dict
-    chain: bool = False
-    sources: dict = field(default_factory=dict)
+    start: dict
+    events: dict
+    copies: tuple
     watch: float = 0.0
-    cross: float = 0.0
     end: float = 0.0
+    loads: tuple = None
+    point: dict = field(default_factory=dict)
+
+    @property
+    def cross(self):
+        return {prefix: events[-1][1] for prefix, events in self.events.items()}
 
 
 def header(corner, pdk_root=None):
@@ -95,6 +126,68 @@ def spice_init(folder, pdk_root=None):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class Ngspice:
+    """An ngspice process in pipe mode, which takes commands and reports each batch's end."""
+
+    def __init__(self, deck, folder):
+        self.folder, self.log, self.count = Path(folder), [], 0
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", Path(deck).name], cwd=folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError as error:
+            raise SessionError("ngspice is not on the PATH") from error
+        self.run([])
+
+    def run(self, commands):
+        """Send commands and return what ngspice printed, failing on any error it reports."""
+        self.count += 1
+        marker = f"rampart_batch_{self.count}_done"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SessionError(f"ngspice stopped; see {self.folder / 'session.log'}") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.save()
+                raise SessionError(f"ngspice stopped in batch {self.count}; see {self.folder / 'session.log'}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log += lines
+        errors = [line.strip() for line in lines if re.match(r"\s*(ngspice \d+ -> )?(Error|ERROR)", line)
+                  or "fatal" in line.lower() or "timestep too small" in line]
+        if errors:
+            self.save()
+            raise SessionError(f"ngspice failed in {self.folder}: {'; '.join(errors[:3])}")
+        return "".join(lines)
+
+    def select(self, title):
+        """Make the loaded circuit of the given title the current one."""
+        listing = self.run(["setcirc"])
+        found = re.findall(rf"^\s*(?:Current)?\s*(\d+)\s+\* {re.escape(title)}\s*$", listing,
+                           re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise SessionError(f"ngspice has no single circuit '{title}' loaded: {listing.strip()[-300:]}")
+        self.run([f"setcirc {found[0]}"])
+
+    def save(self):
+        (self.folder / "session.log").write_text("".join(self.log))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.save()
+
+
 class Session:
     """The deck, the trials and the measurements of one cell at one corner."""
 
@@ -104,8 +197,13 @@ class Session:
             if name not in netlists or not Path(netlists[name]).is_file():
                 raise SessionError(f"no netlist of {name}: {netlists.get(name)}")
         self.netlists = netlists
-        self.chain_input = cell.arcs()[0].related
+        self.quick = step * QUICK_PER_STEP
+        arcs = cell.arcs()
+        if not arcs:
+            raise SessionError(f"{cell.name}: no input moves an output")
+        self.chain_input, self.chain_side = arcs[0].related, dict(arcs[0].side)
         self.trials = self._trials()
+        self.runs = 0
 
     # Levels and nodes
 
@@ -116,270 +214,387 @@ class Session:
     def node(prefix, pin):
         return f"{prefix}_{pin.lower()}"
 
-    def copies(self):
-        """Return the copies of the cell: (prefix, load on each output, fan-out or None)."""
-        return ([(f"c{number}", load, None) for number, load in enumerate(LOADS)]
-                + [(f"f{count}", None, count) for count in FANOUTS])
+    def table_copies(self):
+        return tuple(f"c{number}" for number in range(len(LOADS)))
+
+    def chain_copies(self):
+        return tuple(f"f{count}" for count in FANOUTS)
+
+    def outputs(self):
+        return [rail for output in self.cell.outputs for rail in (output, f"{output}_N")]
 
     # Trials
 
     def _trials(self):
-        trials = []
-        arcs = self.cell.arcs()
-        moves = list(dict.fromkeys((arc.related, arc.side) for arc in arcs))
-        for related, side in moves:
-            for slew_number, slew in enumerate(SLEWS):
-                for rising in (True, False):
-                    trials.append(Trial(f"t{len(trials)}", related, rising, slew, dict(side)))
-        related, side = next(move for move in moves if move[0] == self.chain_input)
-        for rising in (True, False):
-            trials.append(Trial(f"t{len(trials)}", related, rising, CHAIN_SLEW, dict(side), chain=True))
-        for trial in trials:
-            self._schedule(trial)
+        cell, trials = self.cell, []
+        for related, side in dict.fromkeys((arc.related, arc.side) for arc in cell.arcs()):
+            for slew in SLEWS:
+                for rising in (1, 0):
+                    start = dict(side, **{related: 1 - rising})
+                    trials.append(self._plain("arc", related, dict(side), start, [(related, slew, rising)],
+                                              self.table_copies()))
+        if cell.latch:
+            data, enable = cell.latch["data"], cell.latch["enable"]
+            for slew in SLEWS:
+                for value in (1, 0):
+
+                    # Store the other value, close, turn the data over, then open with the measured edge
+                    start = {data: 1 - value, enable: 1}
+                    events = [(enable, self.quick, 0), (data, self.quick, value), (enable, slew, 1)]
+                    trials.append(self._plain("clock", enable, {data: value}, start, events, self.table_copies()))
+        for rising in (1, 0):
+            start = dict(self.chain_side, **{self.chain_input: 1 - rising})
+            trials.append(self._plain("chain", self.chain_input, dict(self.chain_side), start,
+                                      [(self.chain_input, CHAIN_SLEW, rising)], self.chain_copies()))
         return trials
 
-    def _schedule(self, trial):
-        """Set a trial's times as the sign-off sets those of a plain change, and every copy's sources.
+    def _plain(self, kind, related, side, start, moves, copies):
+        """Return a trial whose moves follow one another a step apart, each copy alike."""
+        step = self.step
+        events, time = [], 0.0
+        for number, (pin, slew, value) in enumerate(moves):
+            ramp = slew * RAMP_PER_SLEW
+            time = (number * step if number else 0.0) + 0.02 * step + ramp
+            events.append((pin, time, slew, value))
+        last_ramp = moves[-1][1] * RAMP_PER_SLEW
+        self.count = getattr(self, "count", 0) + 1
+        trial = Trial(f"t{self.count}", kind, related, side, start, {prefix: events for prefix in copies}, copies)
+        trial.watch = events[-1][1] - last_ramp
+        trial.end = events[-1][1] + last_ramp + step
+        return trial
 
-        The copies that the trial does not move hold the trial's first state.
-        """
-        ramp = trial.slew * RAMP_PER_SLEW
-        trial.watch = 0.02 * self.step
-        trial.cross = trial.watch + ramp
-        trial.end = trial.cross + ramp + self.step
-        start = {pin: (1 - int(trial.rising)) if pin == trial.related else trial.side[pin]
-                 for pin in self.cell.inputs}
-        moving, still = {}, {}
-        for pin in self.cell.inputs:
-            low, high = self.levels(pin)
-            for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
-                first = high if start[pin] ^ inverted else low
-                last = low if start[pin] ^ inverted else high
-                still[rail] = [(0, first), (1e3, first)]
-                moving[rail] = ([(0, first), (trial.cross - ramp / 2, first), (trial.cross + ramp / 2, last),
-                                 (1e3, last)] if pin == trial.related else still[rail])
-        for prefix, load, fanout in self.copies():
-            active = (fanout is None) != trial.chain
-            rails = moving if active else still
-            names = {}
-            for rail, points in rails.items():
-                pin = rail[:-2] if rail.endswith("_N") else rail
-                if fanout is not None and pin == self.chain_input:
-                    names[f"v{prefix}_drive_{'a_n' if rail.endswith('_N') else 'a'}"] = points
-                else:
-                    names[f"v{self.node(prefix, rail)}"] = points
-            trial.sources[prefix] = names
-
+    def sources(self, trial):
+        """Return {source: PWL points} of every copy of a trial's circuit. Copies that it does not move hold its start."""
+        found = {}
+        for prefix in (self.chain_copies() if trial.kind == "chain" else self.table_copies()):
+            events = trial.events.get(prefix, [])
+            for pin in self.cell.inputs:
+                low, high = self.levels(pin)
+                value = trial.start[pin]
+                points = [(0.0, value)]
+                for event_pin, time, slew, new in events:
+                    if event_pin != pin:
+                        continue
+                    ramp = slew * RAMP_PER_SLEW
+                    points += [(time - ramp / 2, value), (time + ramp / 2, new)]
+                    value = new
+                points.append((1e3, value))
+                for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
+                    volts = [(time, high if level ^ inverted else low) for time, level in points]
+                    if prefix in self.chain_copies() and pin == self.chain_input:
+                        found[f"v{prefix}_drive_{'a_n' if inverted else 'a'}"] = volts
+                    else:
+                        found[f"v{self.node(prefix, rail)}"] = volts
+        return found
 
     # Deck
 
-    def deck(self):
-        """Return the session's whole deck."""
+    def title(self, circuit):
+        return f"{self.cell.name} at {self.corner.name}, {circuit}"
+
+    def deck(self, circuit):
+        """Return one circuit of the session, the four copies or the two chains, with its first trial's sources."""
         cell = self.cell
         names = dict.fromkeys([cell.name, BIAS_CELL, BUFFER_CELL])
-        lines = [f"* {cell.name} at {self.corner.name}", *header(self.corner),
-                 *(f".include {Path(self.netlists[name]).resolve()}" for name in names),
-                 "vvss vss 0 0", f"iprobe_iref 0 c0_{BIAS_IREF} dc 0 ac 0"]
-        first = self.trials[0]
-        for prefix, load, fanout in self.copies():
-            lines.append(f"* copy {prefix} and its own bias fixture")
-            lines.append(fixture_copy(self.library["fixture"], prefix))
-            lines.append(f"v{prefix}_vdd {prefix}_vdd 0 {{vdd}}")
-            if fanout is not None:
-                lines.append(f"v{prefix}_drive_vdd {prefix}_drive_vdd 0 {{vdd}}")
-            for name, points in first.sources[prefix].items():
-                lines.append(self._source(name, name[1:], points))
+        copies = self.table_copies() if circuit == "copies" else self.chain_copies()
+        lines = [f"* {self.title(circuit)}", *header(self.corner),
+                 *(f".include {Path(self.netlists[name]).resolve()}" for name in names), "vvss vss 0 0"]
+        if circuit == "copies":
+            lines.append(f"iprobe_iref 0 c0_{BIAS_IREF} dc 0 ac 0")
+        first = next(trial for trial in self.trials if (trial.kind == "chain") == (circuit == "chains"))
+        sources = self.sources(first)
+        for prefix in copies:
+            lines += [f"* copy {prefix} and its own bias fixture", fixture_copy(self.library["fixture"], prefix),
+                      f"v{prefix}_vdd {prefix}_vdd 0 {{vdd}}"]
+            lines += [self._source(name, points) for name, points in sources.items()
+                      if name.startswith(f"v{prefix}_")]
             lines.append(self._instance(f"x{prefix}", prefix, cell))
-            if fanout is None:
+            if circuit == "copies":
+                load = LOADS[self.table_copies().index(prefix)]
                 lines += [f"c{self.node(prefix, rail)} {self.node(prefix, rail)} 0 {load:.6g}"
-                          for rail in self._outputs()]
+                          for rail in self.outputs()]
             else:
-                lines += self._chain(prefix, fanout)
+                lines += [f"v{prefix}_drive_vdd {prefix}_drive_vdd 0 {{vdd}}"]
+                lines += self._chain(prefix, FANOUTS[self.chain_copies().index(prefix)])
         options = f"{OPTIONS} abstol={LIGHT * self.corner.vdd / self.step / 1000:.3g}"
-        probes = self._probes()
-        lines += [f".option noinit {options}", ".control", "set wr_singlescale", "set wr_vecnames",
-                  f"save {' '.join(probes)}"]
-        for trial in self.trials:
-            lines += self._alters(trial)
-            longest = (trial.end - trial.watch) / POINTS
-            lines += [f"tran {longest / 10:.6g} {trial.end:.12g} {max(0.0, trial.watch - longest):.12g} "
-                      f"{longest:.6g}", f"wrdata {trial.name}.txt {' '.join(probes)}", "destroy all"]
-        lines += self._bias_pins()
-        lines += ["quit", ".endc", ".end"]
+        lines += [f".option noinit {options}", ".end"]
         return "\n".join(lines) + "\n"
-
-    @staticmethod
-    def _bias_pins():
-        """Return the AC runs that take the capacitance of the bias block's IREF and VSWREF pins."""
-        radians = 2 * np.pi * PROBE_FREQUENCY
-        swing, reference = f"{BIAS_SWING}_c0", f"c0_{BIAS_IREF}"
-        return ["save all", f"alter {swing} ac = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                f"let vswref_capacitance = -imag(i({swing}))/{radians:.9g}", "print vswref_capacitance",
-                f"alter {swing} ac = 0", "alter iprobe_iref ac = 1",
-                f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                f"let iref_capacitance = imag(1/v({reference}))/{radians:.9g}", "print iref_capacitance"]
-
-    def _outputs(self):
-        return [rail for output in self.cell.outputs for rail in (output, f"{output}_N")]
 
     def _instance(self, name, prefix, cell):
         nodes = []
         for port in cell.ports:
-            if port in ("VBN", "VBP"):
-                nodes.append(self.node(prefix, port))
-            elif port == "VSS":
+            if port == "VSS":
                 nodes.append("vss")
-            elif port == "VDD":
-                nodes.append(f"{prefix}_vdd")
             else:
                 nodes.append(self.node(prefix, port))
         return f"{name} {' '.join(nodes)} {cell.name}"
 
     @staticmethod
-    def _source(name, node, points):
-        return f"{name} {node} 0 pwl({' '.join(f'{time:.12g} {volts:.9g}' for time, volts in points)})"
+    def _source(name, points):
+        return f"{name} {name[1:]} 0 pwl({' '.join(f'{time:.12g} {volts:.9g}' for time, volts in points)})"
 
     def _chain(self, prefix, fanout):
         """Return a BUF that drives the chain's input pair, and fanout BUFs on the first output pair."""
-        lines = []
         pin = self.chain_input
         ports = {"A": f"{prefix}_drive_a", "A_N": f"{prefix}_drive_a_n", "Y": self.node(prefix, pin),
                  "Y_N": self.node(prefix, f"{pin}_N"), "VBN": f"{prefix}_vbn", "VBP": f"{prefix}_vbp",
                  "VDD": f"{prefix}_drive_vdd", "VSS": "vss"}
-        lines.append(f"x{prefix}_drive {' '.join(ports[port] for port in BUFFER_PORTS)} {BUFFER_CELL}")
+        lines = [f"x{prefix}_drive {' '.join(ports[port] for port in BUFFER_PORTS)} {BUFFER_CELL}"]
         output = self.cell.outputs[0]
         for number in range(fanout):
             ports = {"A": self.node(prefix, output), "A_N": self.node(prefix, f"{output}_N"),
                      "Y": f"{prefix}_load{number}_y", "Y_N": f"{prefix}_load{number}_y_n",
                      "VBN": f"{prefix}_vbn", "VBP": f"{prefix}_vbp", "VDD": f"{prefix}_drive_vdd",
                      "VSS": "vss"}
-            lines.append(f"x{prefix}_load{number} {' '.join(ports[port] for port in BUFFER_PORTS)} "
-                         f"{BUFFER_CELL}")
+            lines.append(f"x{prefix}_load{number} {' '.join(ports[port] for port in BUFFER_PORTS)} {BUFFER_CELL}")
         return lines
 
-    def _probes(self):
-        probes = [f"i({BIAS_SUPPLY}_c0)"]
-        for prefix, load, fanout in self.copies():
-            rails = [rail for pin in self.cell.inputs for rail in (pin, f"{pin}_N")] + self._outputs()
+    def probes(self, circuit):
+        probes = [f"i({BIAS_SUPPLY}_c0)"] if circuit == "copies" else []
+        for prefix in (self.table_copies() if circuit == "copies" else self.chain_copies()):
+            rails = [rail for pin in self.cell.inputs for rail in (pin, f"{pin}_N")] + self.outputs()
             probes += [f"v({self.node(prefix, rail)})" for rail in rails]
-            if fanout is None:
-                probes += [f"i(v{prefix}_vdd)"]
-                probes += [f"i(v{self.node(prefix, rail)})" for pin in self.cell.inputs
-                           for rail in (pin, f"{pin}_N")]
+            if prefix in self.table_copies():
+                probes += [f"i(v{prefix}_vdd)"] + [f"i(v{self.node(prefix, rail)})" for pin in self.cell.inputs
+                                                  for rail in (pin, f"{pin}_N")]
         return probes
 
-    @staticmethod
-    def _alters(trial):
-        return [f"alter @{name}[pwl] = [ {' '.join(f'{time:.12g} {volts:.9g}' for time, volts in points)} ]"
-                for sources in trial.sources.values() for name, points in sources.items()]
+    # Run
 
-    # Run and measure
+    def transient(self, spice, trial):
+        """Run one trial through the pipe, in its circuit, and return its waves."""
+        circuit = "chains" if trial.kind == "chain" else "copies"
+        if spice.current != circuit:
+            spice.select(self.title(circuit))
+            spice.run([f"save {' '.join(self.probes(circuit))}"])
+            spice.current = circuit
+        commands = [f"alter @{name}[pwl] = [ {' '.join(f'{time:.12g} {volts:.9g}' for time, volts in points)} ]"
+                    for name, points in self.sources(trial).items()]
+        if trial.loads:
+            commands += [f"alter c{self.node(prefix, rail)} = {load:.6g}"
+                         for prefix, load in zip(self.table_copies(), trial.loads) for rail in self.outputs()]
+        longest = (trial.end - trial.watch) / POINTS
+        path = spice.folder / f"{trial.name}.txt"
+        path.unlink(missing_ok=True)
+        commands += [f"tran {longest / 10:.6g} {trial.end:.12g} {max(0.0, trial.watch - longest):.12g} {longest:.6g}",
+                     f"wrdata {path.name} {' '.join(self.probes(circuit))}", "destroy all"]
+        if trial.loads:
+            commands += [f"alter c{self.node(prefix, rail)} = {load:.6g}"
+                         for prefix, load in zip(self.table_copies(), LOADS) for rail in self.outputs()]
+        spice.run(commands)
+        self.runs += 1
+        return read_waves(path, trial.end)
 
     def run(self, folder):
-        """Run the deck in a folder and return the session's measurements."""
+        """Run every trial and search in one ngspice session; return the measurements."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         spice_init(folder)
-        for trial in self.trials:
-            (folder / f"{trial.name}.txt").unlink(missing_ok=True)
-        deck = folder / "session.sp"
-        deck.write_text(self.deck())
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2",
-                           OMP_NUM_THREADS="1")
+        for circuit in ("copies", "chains"):
+            (folder / f"{circuit}.sp").write_text(self.deck(circuit))
+        spice = Ngspice(folder / "copies.sp", folder)
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                    capture_output=True, text=True)
-        except FileNotFoundError as error:
-            raise SessionError("ngspice is not on the PATH") from error
-        (folder / "session.log").write_text(result.stdout + result.stderr)
-        printed = dict(re.findall(r"^(\w+_capacitance) = (\S+)$", result.stdout, re.MULTILINE))
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.lstrip().startswith(("Error", "ERROR")) or "fatal" in line.lower()]
-        if result.returncode != 0 or errors:
-            shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-            raise SessionError(f"ngspice failed on {deck}: {shown}")
-        waves = {trial.name: read_waves(folder / f"{trial.name}.txt", trial.end) for trial in self.trials}
-        measured = self.measure(waves)
-        try:
-            measured["bias_capacitance"] = {pin: float(printed[f"{pin.lower()}_capacitance"])
-                                            for pin in ("VSWREF", "IREF")}
-        except (KeyError, ValueError) as error:
-            raise SessionError(f"{folder / 'session.log'}: no readable capacitance of a bias pin: {error}") from error
+            spice.run(["set wr_singlescale", "set wr_vecnames", "source chains.sp"])
+            spice.current = None
+            waves = {trial.name: self.transient(spice, trial) for trial in self.trials}
+            measured = self.measure(waves)
+            if self.cell.latch:
+                measured["constraints"] = self.constraints(spice)
+            measured["bias_capacitance"] = self._bias_pins(spice)
+        finally:
+            spice.close()
         return measured
 
+    def _bias_pins(self, spice):
+        """Return the capacitance of the bias block's IREF and VSWREF pins, from two AC runs."""
+        if spice.current != "copies":
+            spice.select(self.title("copies"))
+            spice.current = "copies"
+        radians = 2 * np.pi * PROBE_FREQUENCY
+        swing, reference = f"{BIAS_SWING}_c0", f"c0_{BIAS_IREF}"
+        output = spice.run(["save all", f"alter {swing} ac = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                            f"let vswref_capacitance = -imag(i({swing}))/{radians:.9g}", "print vswref_capacitance",
+                            f"alter {swing} ac = 0", "alter iprobe_iref ac = 1",
+                            f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                            f"let iref_capacitance = imag(1/v({reference}))/{radians:.9g}", "print iref_capacitance"])
+        printed = dict(re.findall(r"(\w+_capacitance) = (\S+)", output))
+        try:
+            return {pin: float(printed[f"{pin.lower()}_capacitance"]) for pin in ("VSWREF", "IREF")}
+        except (KeyError, ValueError) as error:
+            raise SessionError(f"no readable capacitance of a bias pin: {error}") from error
+
+    # Setup and hold
+
+    def constraints(self, spice):
+        """Return {(kind, data value): 2 by 2 table} of setup and hold against the closing clock edge.
+
+        Each search moves the data's edge against the clock's over a fixed number
+        of steps, for the four points of a table at once, one per copy, all with
+        the light load. The table holds the offset on the side where the latch
+        works: it stores the new value for setup and keeps the old one for hold.
+        """
+        data, enable = self.cell.latch["data"], self.cell.latch["enable"]
+        points = [(clock, slew) for clock in CONSTRAINT_SLEWS for slew in CONSTRAINT_SLEWS]
+        found = {}
+        for kind in ("setup", "hold"):
+            for value in (1, 0):
+                reach = [CONSTRAINT_REACH + (clock + slew) * RAMP_PER_SLEW for clock, slew in points]
+                low, high = [-distance for distance in reach], list(reach)
+                results = {"low": self._race(spice, kind, value, low, points),
+                           "high": self._race(spice, kind, value, high, points)}
+                for number, (fails, works) in enumerate(zip(results["low"], results["high"])):
+                    if fails >= 0 or works <= 0:
+                        raise SessionError(f"{self.cell.name} at {self.corner.name}: the {kind} search of "
+                                           f"{data}={value} at point {points[number]} has no bracket: the latch "
+                                           f"{'works' if fails >= 0 else 'fails'} at both ends")
+                scores_low, scores_high = list(results["low"]), list(results["high"])
+                for _ in range(SEARCH_STEPS):
+                    trial = []
+                    for number in range(len(points)):
+                        guess = low[number] - scores_low[number] * (high[number] - low[number]) / (
+                            scores_high[number] - scores_low[number])
+                        middle = (low[number] + high[number]) / 2
+                        inside = low[number] + 0.1 * (high[number] - low[number]) < guess < \
+                            high[number] - 0.1 * (high[number] - low[number])
+                        trial.append(guess if inside else middle)
+                    scores = self._race(spice, kind, value, trial, points)
+                    for number, score in enumerate(scores):
+                        if score > 0:
+                            high[number], scores_high[number] = trial[number], score
+                        else:
+                            low[number], scores_low[number] = trial[number], score
+                found[(kind, value)] = np.array(high).reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
+        return found
+
+    def _race(self, spice, kind, value, offsets, points):
+        """Run one race of data against the closing clock edge; return how well each copy ends, -1 to 1."""
+        data, enable = self.cell.latch["data"], self.cell.latch["enable"]
+        step = self.step
+        events = {}
+        for prefix, offset, (clock, slew) in zip(self.table_copies(), offsets, points):
+            closing = 0.02 * step + CONSTRAINT_REACH + 3 * max(clock, slew) * RAMP_PER_SLEW
+            if kind == "setup":
+                events[prefix] = [(data, closing - offset, slew, value), (enable, closing, clock, 0)]
+            else:
+                events[prefix] = [(enable, closing, clock, 0), (data, closing + offset, slew, 1 - value)]
+            events[prefix].sort(key=lambda event: event[1])
+        start = {data: 1 - value if kind == "setup" else value, enable: 1}
+        end = max(event[1] for moves in events.values() for event in moves) + 2 * max(
+            max(point) for point in points) * RAMP_PER_SLEW + RACE_SETTLE
+        trial = Trial(f"{kind}{value}_{self.runs}", kind, enable, {}, start, events, self.table_copies(),
+                      watch=0.02 * step, end=end, loads=(LOADS[0],) * len(LOADS))
+        waves = self.transient(spice, trial)
+        return [self._outcome(waves, prefix, kind, value) for prefix in self.table_copies()]
+
+    def _outcome(self, waves, prefix, kind, value):
+        """Return how well one copy ends a race, as the sign-off judges it: positive where it works.
+
+        Each output must end within 30% of the stated swing of its level. In a
+        hold race the outputs must stand, and neither may move half the swing
+        towards the other level on the way.
+        """
+        output = self.cell.latch["output"]
+        stored = value
+        score = np.inf
+        for rail, level in ((output, stored), (f"{output}_N", 1 - stored)):
+            low, high = input_levels(self.library, rail, self.corner.vdd)
+            volts = waves[f"v({self.node(prefix, rail)})"]
+            away = (high - volts) / (high - low) if level else (volts - low) / (high - low)
+            score = min(score, FINAL_SHARE - away[-1])
+            if kind == "hold":
+                score = min(score, GLITCH_SHARE - away.max())
+        return float(score)
+
+    # Measurements
+
     def measure(self, waves):
-        """Return the tables, capacitances, leakage, energies and chain figures from the waves."""
+        """Return the tables, capacitances, leakage, energies, levels and chain figures from the waves."""
         cell, vdd = self.cell, self.corner.vdd
-        tables = {}
-        energies = {}
-        leakage = {}
-        charges = {}
+        tables, energies, leakage, charges = {}, {}, {}, {}
         for trial in self.trials:
-            wave = waves[trial.name]
-            time = wave["time"]
-            if trial.chain:
+            if trial.kind == "chain":
                 continue
-            row = SLEWS.index(trial.slew)
-            state = {pin: ((1 - int(trial.rising)) if pin == trial.related else trial.side[pin])
-                     for pin in cell.inputs}
-            after = dict(state, **{trial.related: int(trial.rising)})
-            switching = [rail for rail in self._outputs() if cell.value(rail, state) != cell.value(rail, after)]
-            for column, (prefix, load, _) in enumerate(self.copies()[:len(LOADS)]):
+            wave, time = waves[trial.name], waves[trial.name]["time"]
+            slew = trial.events[self.table_copies()[0]][-1][2]
+            row = SLEWS.index(slew)
+            before = self._state_at(trial, trial.watch)
+            pin, _, _, new = trial.events[self.table_copies()[0]][-1]
+            after = dict(before, **{pin: new})
+            key_side = tuple(sorted(trial.side.items())) if trial.kind == "arc" else ()
+            switching = self._switching(trial, before, after)
+            for column, prefix in enumerate(self.table_copies()):
                 what = f"{cell.name} {self.corner.name} {trial.name} copy {prefix}"
+                cross = trial.cross[prefix]
                 for rail in switching:
                     volts = wave[f"v({self.node(prefix, rail)})"]
-                    rising, start, end = measure.edge(time, volts, f"{what} {rail}")
+                    rising, _, _ = measure.edge(time, volts, f"{what} {rail}")
                     measure.quiet(time, volts, 0.01, f"{what} {rail}")
                     kind = "rise" if rising else "fall"
-                    key = (rail, trial.related, tuple(sorted(trial.side.items())))
-                    table = tables.setdefault(key, {})
-                    first, last = measure.delay(time, volts, trial.cross, f"{what} {rail}")
+                    table = tables.setdefault((rail, trial.related, key_side, trial.kind), {})
+                    first, last = measure.delay(time, volts, cross, f"{what} {rail}")
                     early, late = measure.slew(time, volts, f"{what} {rail}")
-                    table.setdefault(f"cell_{kind}", np.zeros((len(SLEWS), len(LOADS))))[row, column] = \
+                    table.setdefault(f"cell_{kind}", np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = \
                         measure.greatest((first, last), f"{what} {rail} delay")
-                    table.setdefault(f"{kind}_transition", np.zeros((len(SLEWS), len(LOADS))))[row, column] = \
+                    table.setdefault(f"{kind}_transition", np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = \
                         measure.greatest((early, late), f"{what} {rail} slew")
 
                 # Energy beyond leakage, less each switching output's C VDD^2 / 2, shared by the outputs
+                load = LOADS[column]
                 drawn = vdd * measure.charge(time, -wave[f"i(v{prefix}_vdd)"], f"{what} supply")
                 share = (drawn - len(switching) * load * vdd ** 2 / 2) / len(switching)
                 for rail in switching:
                     rising = wave[f"v({self.node(prefix, rail)})"][-1] > wave[f"v({self.node(prefix, rail)})"][0]
-                    key = (rail, trial.related, tuple(sorted(trial.side.items())))
-                    energy = energies.setdefault(key, {})
+                    energy = energies.setdefault((rail, trial.related, key_side, trial.kind), {})
                     energy.setdefault("rise" if rising else "fall",
-                                      np.zeros((len(SLEWS), len(LOADS))))[row, column] = share
+                                      np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = share
 
-                # Leakage of the state before the move, from every source of the copy
+                # Leakage of the state at rest, and each moving pin's charge over its swing
                 if column == 0 and row == 0:
                     sources = [(f"i(v{prefix}_vdd)", vdd)] + [
-                        (f"i(v{self.node(prefix, rail)})", self.levels(pin)[(state[pin] ^ inverted)])
-                        for pin in cell.inputs for rail, inverted in ((pin, 0), (f"{pin}_N", 1))]
-                    leakage[tuple(sorted(state.items()))] = sum(-wave[probe][0] * volts for probe, volts in sources)
-                    for pin in cell.inputs:
-                        for rail in (pin, f"{pin}_N"):
-                            swing = abs(np.subtract(*self.levels(pin)))
-                            charges.setdefault(rail, []).append(
-                                abs(measure.charge(time, -wave[f"i(v{self.node(prefix, rail)})"], f"{what} {rail}"))
-                                / swing)
-        capacitance = {rail: float(np.mean(values)) for rail, values in charges.items()}
-        self._check_window(tables)
+                        (f"i(v{self.node(prefix, rail)})", self.levels(name)[before[name] ^ inverted])
+                        for name in cell.inputs for rail, inverted in ((name, 0), (f"{name}_N", 1))]
+                    leakage[tuple(sorted(before.items()))] = sum(-wave[probe][0] * volts for probe, volts in sources)
+                    swing = abs(np.subtract(*self.levels(pin)))
+                    for rail in (pin, f"{pin}_N"):
+                        charges.setdefault(rail, []).append(
+                            abs(measure.charge(time, -wave[f"i(v{self.node(prefix, rail)})"], f"{what} {rail}")) / swing)
+        self._check_tables(tables)
         first = waves[self.trials[0].name]
         if f"i({BIAS_SUPPLY}_c0)" not in first:
             raise SessionError(f"the waves hold no current of the fixture's {BIAS_SUPPLY}")
-        bias_leakage = -first[f"i({BIAS_SUPPLY}_c0)"][0] * vdd
-        chain = self._chain_figures(waves)
-        levels = self._levels(waves)
-        return {"tables": tables, "energies": energies, "leakage": leakage, "capacitance": capacitance,
-                "chain": chain, "levels": levels, "bias_leakage": bias_leakage}
+        return {"tables": tables, "energies": energies, "leakage": leakage,
+                "capacitance": {rail: float(np.mean(values)) for rail, values in charges.items()},
+                "chain": self._chain_figures(waves), "levels": self._levels(waves),
+                "bias_leakage": -first[f"i({BIAS_SUPPLY}_c0)"][0] * vdd}
 
-    def _check_window(self, tables):
-        """Fail unless each trial's settling time is the sign-off's: four delays and five slews at the
-        first slew stay within it, so the sign-off gives every edge the same time."""
-        for load_number, load in enumerate(LOADS):
+    def _state_at(self, trial, time):
+        """Return the true inputs' values of the table copies at a time of a trial."""
+        state = dict(trial.start)
+        for pin, crossing, _, value in trial.events[self.table_copies()[0]]:
+            if crossing <= time:
+                state[pin] = value
+        return state
+
+    def _switching(self, trial, before, after):
+        """Return the output rails that a trial's measured edge turns over."""
+        if trial.kind == "clock":
+            return self.outputs()
+        return [rail for rail in self.outputs() if self.cell.value(rail, before) != self.cell.value(rail, after)]
+
+    def _check_tables(self, tables):
+        """Fail on an entry that no trial filled, and unless each trial's settling time is the sign-off's:
+        four delays and five slews at the first slew stay within a step, as the sign-off's window needs."""
+        for key, found in tables.items():
+            for name, values in found.items():
+                if np.isnan(values).any():
+                    raise SessionError(f"{self.cell.name} at {self.corner.name}: {name} of {key[1]} to {key[0]} "
+                                       f"has entries that no trial measured")
+        for number, load in enumerate(LOADS):
             for found in tables.values():
                 for kind in ("rise", "fall"):
-                    needed = 4 * found[f"cell_{kind}"][0, load_number] + 5 * found[f"{kind}_transition"][0, load_number]
+                    if f"cell_{kind}" not in found:
+                        continue
+                    needed = 4 * found[f"cell_{kind}"][0, number] + 5 * found[f"{kind}_transition"][0, number]
                     if needed > self.step:
                         raise SessionError(f"{self.cell.name} at {self.corner.name}: four delays and five slews "
                                            f"at {load * 1e15:g} fF take {needed * 1e6:.1f} us, more than the "
@@ -390,7 +605,7 @@ class Session:
         """Return the swing, lowest high level and supply current of copy c0 at rest."""
         swings, highs, currents = [], [], []
         for trial in self.trials:
-            if trial.chain or trial.slew != SLEWS[0]:
+            if trial.kind != "arc" or trial.events["c0"][-1][2] != SLEWS[0]:
                 continue
             wave = waves[trial.name]
             for output in self.cell.outputs:
@@ -407,15 +622,13 @@ class Session:
         """Return the rail-crossing delay and settling time of each fan-out, for a rising and a falling output."""
         figures = {}
         output = self.cell.outputs[0]
-        for trial in [trial for trial in self.trials if trial.chain]:
-            wave = waves[trial.name]
-            time = wave["time"]
-            for prefix, _, fanout in self.copies()[len(LOADS):]:
+        for trial in [trial for trial in self.trials if trial.kind == "chain"]:
+            wave, time = waves[trial.name], waves[trial.name]["time"]
+            for prefix, fanout in zip(self.chain_copies(), FANOUTS):
                 what = f"{self.cell.name} {self.corner.name} {trial.name} fan-out {fanout}"
                 inputs = (wave[f"v({self.node(prefix, trial.related)})"],
                           wave[f"v({self.node(prefix, f'{trial.related}_N')})"])
-                outputs = (wave[f"v({self.node(prefix, output)})"],
-                           wave[f"v({self.node(prefix, f'{output}_N')})"])
+                outputs = (wave[f"v({self.node(prefix, output)})"], wave[f"v({self.node(prefix, f'{output}_N')})"])
                 crossed = measure.crossing(time, *inputs, time[0], f"{what} inputs")
                 delay = measure.crossing(time, *outputs, crossed, f"{what} outputs") - crossed
                 settle = measure.greatest((measure.settled(time, rail, SETTLED, f"{what} output", since=crossed)
@@ -430,13 +643,13 @@ class Session:
         return figures
 
 
-BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
-BIAS_SUPPLY = "vbias_supply"
-BIAS_SWING = "vbias_swing"
-BIAS_IREF = "bias_iref"
+# The sign-off's outcome of a race: each output ends within this share of the swing of its
+# level, and an output that should stand moves less than this share towards the other
+FINAL_SHARE = 0.3
+GLITCH_SHARE = 0.5
 
-# A frequency well below the loop's, at which the bias pins' admittance is their capacitance
-PROBE_FREQUENCY = 1e3
+# How far each setup and hold search reaches either way, beyond the two ramps
+CONSTRAINT_REACH = 1e-6
 
 
 def fixture_copy(text, prefix):
@@ -458,9 +671,6 @@ def fixture_copy(text, prefix):
     if not any(line.split()[0].lower().startswith("x") for line in lines):
         raise SessionError("the fixture holds no bias block instance")
     return "\n".join(lines)
-
-
-FIXTURE_NODES = ("bias_vdd", "bias_iref", "bias_vswref", "vbn", "vbp")
 
 
 def read_waves(path, end):

@@ -110,7 +110,18 @@ def module_text(cell):
         lines.append(f"  input {', '.join(inputs)};")
     if outputs:
         lines.append(f"  output {', '.join(outputs)};")
-    paths = []
+
+    # State of a latch
+    latches = children(cell, "latch")
+    if latches:
+        enable, data = latches[0][2].get("enable"), latches[0][2].get("data_in")
+        if not enable or not data:
+            raise VerilogError(f"{name}: its latch group has no enable or no data_in")
+        lines += ["  reg IQ;", "  wire IQN = ~IQ;", "", f"  always @* if ({verilog_function(enable)}) IQ = "
+                  f"{verilog_function(data)};", ""]
+
+    # Outputs and their paths
+    paths, limits = [], []
     for pin in outputs:
         function = pins[pin][2].get("function")
         if function:
@@ -125,8 +136,24 @@ def module_text(cell):
                 raise VerilogError(f"{name}: the delay of {related} to {pin} is not positive at the "
                                    f"first slew and second load")
             paths.append(f"    ({related} => {pin}) = ({rise:.1f}, {fall:.1f});")
-    if paths:
-        lines += ["", "  specify", *paths, "  endspecify"]
+
+    # Setup and hold of a latch's data
+    for pin in inputs:
+        found = {}
+        for timing in children(pins[pin], "timing"):
+            kind = timing[2].get("timing_type", "")
+            if kind.startswith(("setup_", "hold_")):
+                found[timing[2].get("related_pin"), kind] = table_entry(timing, "rise_constraint", 0, 0)
+        for (clock, kind), value in sorted(found.items()):
+            if not kind.startswith("setup_"):
+                continue
+            edge = "negedge" if kind.endswith("falling") else "posedge"
+            hold = found.get((clock, f"hold_{kind.split('_')[1]}"))
+            if hold is None:
+                raise VerilogError(f"{name}: {pin} has a setup against {clock} and no hold")
+            limits.append(f"    $setuphold({edge} {clock}, {pin}, {value:.1f}, {hold:.1f});")
+    if paths or limits:
+        lines += ["", "  specify", *paths, *limits, "  endspecify"]
     lines.append("endmodule")
     return "\n".join(lines)
 
