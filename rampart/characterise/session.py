@@ -160,7 +160,8 @@ class Ngspice:
             lines.append(line)
         self.log += lines
         errors = [line.strip() for line in lines if re.match(r"\s*(ngspice \d+ -> )?(Error|ERROR)", line)
-                  or "fatal" in line.lower() or "timestep too small" in line]
+                  or "fatal" in line.lower() or "timestep too small" in line.lower()
+                  or "simulation(s) aborted" in line]
         if errors:
             self.save()
             raise SessionError(f"ngspice failed in {self.folder}: {'; '.join(errors[:3])}")
