@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib block views test pytest signoff clean lock review references sizing
+.PHONY: all gds magic islands extracted lef lib block views test pytest rulecheck signoff clean lock review references sizing
 
 all: lef islands lib block
 
@@ -62,12 +62,19 @@ views:
 # Tests and sign-off of what make built
 test:
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory rulecheck
 	$(MAKE) --no-print-directory signoff
 
 pytest: | build
 	$(STAMP)
 	$(PYTHON) -m pytest
 	$(call ELAPSED,pytest)
+
+# Guard rings and pair spacing of every drawn cell, on its GDS
+rulecheck: gds
+	$(STAMP)
+	$(PYTHON) -m rampart.hardening.rulecheck $(CELLS)
+	$(call ELAPSED,rule check)
 
 # The library first, then the bias block alone on its nine corners
 signoff: | build

@@ -90,6 +90,8 @@ Ring continuity                   one closed ptap1 loop around every device, one
 Pair spacing                      the drain diffusions of the two halves of a differential pair at least 2.0 um apart
 ================================  ======================================================================================
 
+``make rulecheck``, which ``make test`` also runs, checks every drawn cell against these rules with ``python -m rampart.hardening.rulecheck``. It reads each GDS alone and prints the least width of each ring and the drain spacing of each differential pair, but it does not measure the contact pitch.
+
 Cells
 -----
 

@@ -1,0 +1,2 @@
+# Hardening
+"""The hardening rule check and the upset study."""

@@ -18,7 +18,7 @@ Then run the tests and the sign-off:
 make test
 ```
 
-`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. It then places and routes the routed block in `build/block/`. `make test` then runs pytest, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
+`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. It then places and routes the routed block in `build/block/`. `make test` then runs pytest, the hardening rule check of `make rulecheck`, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
 
 ## Routed block
 
@@ -50,6 +50,7 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/rules.py` | the rule table: kit rules read from the kit, the row template and the hardening rules |
 | `rampart/layout/` | devices, rings, the row frame and one generator per cell |
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
+| `rampart/hardening/rulecheck.py` | the hardening rule check of the guard rings and the pair spacing, on each cell's GDS |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
 | `rampart/block.py` | writes the routed block's netlist from the cell list |
 | `flow/` | the OpenROAD flow of the routed block and its settings |
