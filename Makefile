@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib block views test pytest rulecheck signoff clean lock review references sizing
+.PHONY: all gds magic islands extracted lef lib block views test pytest rulecheck hardening hardening-check signoff clean lock review references sizing
 
 all: lef islands lib block
 
@@ -63,6 +63,7 @@ views:
 test:
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory rulecheck
+	$(MAKE) --no-print-directory hardening-check
 	$(MAKE) --no-print-directory signoff
 
 pytest: | build
@@ -75,6 +76,18 @@ rulecheck: gds
 	$(STAMP)
 	$(PYTHON) -m rampart.hardening.rulecheck $(CELLS)
 	$(call ELAPSED,rule check)
+
+# Upset study of every node, which writes doc/hardening.rst
+hardening: extracted
+	$(STAMP)
+	$(PYTHON) -m rampart.hardening.upset
+	$(call ELAPSED,upset study)
+
+# One cell at one corner of the study, against the committed table
+hardening-check: extracted
+	$(STAMP)
+	$(PYTHON) -m rampart.hardening.upset --cells rampart_buf_1 --corners typ_1p20V_125C --compare doc/hardening.rst
+	$(call ELAPSED,upset check)
 
 # The library first, then the bias block alone on its nine corners
 signoff: | build

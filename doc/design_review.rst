@@ -36,12 +36,12 @@ The first review worked each case with short ngspice runs on the kit's hv models
      - a BUF output crossed over at 3.4 fC for only about 0.5 us, and the crossing time fell again at high charge
      - serious
      - upset at the onset of a crossover or a stored change, charge bracketed on a log grid before bisection
-     - ``brief:study:upset``, pending
+     - ``rampart/hardening/upset.py`` and its table in ``doc/hardening.rst``, ``tests/test_upset.py`` (a pulse's integral against its charge, the critical charge of BUF's Y against its capacitance times its swing, a node with no upset reported as none), and ``make hardening-check`` in CI
    * - R5
      - moving a pair's halves in a built GDS cut the wiring, so LVS failed instead of the rule check
      - serious
      - the spacing fault is a generator patch with the wiring intact, the ring gap keeps its Metal1 strap
-     - ``brief:fault:ring_gap`` and ``brief:fault:pair_spacing``, pending
+     - the ``[[fault]]`` entries ``ring_gap`` and ``pair_spacing`` of ``signoff/rampart.toml``, caught by ``python -m rampart.hardening.rulecheck``. That both damaged copies stay DRC- and LVS-clean was shown once with ``signoff run --only drc,lvs``, and no test repeats it yet, ``brief:test:damaged_copies_clean``
    * - R6
      - a 4.5 by 3.7 um island gave about 10 fF and 74 pA at 125 C, while Magic gave 0.17 fF
      - serious
@@ -121,4 +121,4 @@ When the review was held none of the parts that the cases name was built, so eac
      - a 45 fC strike on the bias amplifier's output moves VBP by about 0.3 V, the swing of every stage on the row collapses for some 4 us, and every latch may restart wrong, while the upset study strikes only cell nodes
      - serious
      - the upset study strikes VBP, VBN and the bias block's internal nodes with holding latches of both values on the tracks, and the VBP capacitor and drive are sized from the result within the loop's limits
-     - ``brief:study:upset_bias``, pending
+     - the strikes on every node of ``rampart_bias`` in ``doc/hardening.rst``, judged by latches holding each value on its tracks. The VBP capacitor and the amplifier's drive are not sized from the result yet, ``brief:hardening:vbp_sizing``

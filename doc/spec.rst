@@ -92,6 +92,8 @@ Pair spacing                      the drain diffusions of the two halves of a di
 
 ``make rulecheck``, which ``make test`` also runs, checks every drawn cell against these rules with ``python -m rampart.hardening.rulecheck``. It reads each GDS alone and prints the least width of each ring and the drain spacing of each differential pair, but it does not measure the contact pitch.
 
+The rules make an upset less likely but do not measure it. ``make hardening`` does, with the upset study of ``python -m rampart.hardening.upset``. It strikes every node of the central cells and of the bias block with a charge pulse, finds the least charge that upsets each, and writes the table of ``doc/hardening.rst``.
+
 Cells
 -----
 

@@ -1,0 +1,276 @@
+# Upset study
+"""Holds the upset study's pulse, search, judgement, table and layout figures to hand values, and one
+critical charge of BUF to its node's capacitance times its swing."""
+
+import numpy as np
+import pytest
+from support import ROOT
+
+from rampart.characterise import measure
+from rampart.hardening import upset
+from rampart.hardening import rulecheck
+from rampart.hardening.rulecheck import Device
+from rampart.rules import table
+
+HOT = "typ_1p20V_125C"
+BUFFER = "rampart_buf_1"
+
+
+# Pulse
+
+@pytest.mark.parametrize("charge", [0.1e-15, 5e-15, 50e-15])
+@pytest.mark.parametrize("scale", [1, 10])
+def test_pulse_carries_its_charge(charge, scale):
+    points = upset.pulse(charge, 40e-6, upset.TIME_RISE * scale, upset.TIME_FALL * scale)
+    found = upset.pulse_charge(points)
+    print(f"pulse: {charge * 1e15:g} fC asked, {found * 1e15:.4f} fC carried, constants x{scale}")
+    assert found == pytest.approx(charge, rel=0.01)
+    assert points[0] == (40e-6, 0.0) and points[-1][1] == 0.0
+
+
+def test_pulse_peaks_after_its_rise():
+    points = np.array(upset.pulse(1e-15))
+    peak = points[np.argmax(points[:, 1]), 0]
+    print(f"pulse: peak at {peak * 1e12:.1f} ps")
+    assert upset.TIME_RISE < peak < upset.TIME_FALL
+
+
+# Search
+
+def thresholds(values):
+    """Return a strike that upsets each copy at or above its threshold (None: never)."""
+    calls = []
+
+    def strike(charges):
+        calls.append(list(charges))
+        return [limit is not None and charge >= limit for charge, limit in zip(charges, values)]
+
+    return strike, calls
+
+
+def test_search_closes_on_each_threshold():
+    values = [3e-15, 0.15e-15, 12e-15]
+    charges, runs = upset.search(thresholds(values)[0], len(values))
+    for found, limit in zip(charges, values):
+        print(f"search: threshold {limit * 1e15:g} fC, found {found * 1e15:.4f} fC")
+        assert limit <= found <= limit * 1.02
+    assert runs == 8 + upset.BISECTION_STEPS
+
+
+def test_search_reports_no_upset_as_none():
+    charges, runs = upset.search(thresholds([None, 60e-15])[0], 2)
+    print(f"search: {charges} after {runs} runs")
+    assert charges == [None, None]
+    assert runs == len(upset.GRID)
+
+
+def test_search_at_the_grid_end():
+    charges, _ = upset.search(thresholds([50e-15, 50.1e-15])[0], 2)
+    print(f"search: a threshold at 50 fC gives {charges[0]}, one just past it {charges[1]}")
+    assert charges[0] == pytest.approx(50e-15) and charges[1] is None
+
+
+def test_search_upset_at_the_first_point():
+    charges, _ = upset.search(thresholds([0.05e-15])[0], 1)
+    print(f"search: a threshold below the grid gives {charges[0] * 1e15:.4f} fC")
+    assert 0.05e-15 <= charges[0] <= 0.1e-15
+
+
+def test_search_is_repeatable():
+    values = [7e-15, None, 0.3e-15]
+    first, _ = upset.search(thresholds(values)[0], 3)
+    second, _ = upset.search(thresholds(values)[0], 3)
+    assert first == second
+
+
+# Judgement
+
+def waves(true, complement, strike_at=1.0):
+    time = np.arange(len(true), dtype=float)
+    return {"time": time, "v(y)": np.array(true, dtype=float), "v(y_n)": np.array(complement, dtype=float)}
+
+
+def test_any_crossing_upsets_a_combinational_copy():
+    crossed = waves([1, 1, 0.5, 1], [0.7, 0.7, 0.7, 0.7])
+    assert upset.upset(crossed, [("y", "y_n")], False, 1.5, "case")
+    assert not upset.upset(crossed, [("y", "y_n")], True, 1.5, "case")
+
+
+def test_a_held_value_must_end_changed():
+    turned = waves([1, 1, 0.6, 0.6], [0.7, 0.7, 0.7, 0.7])
+    assert upset.upset(turned, [("y", "y_n")], True, 1.5, "case")
+    kept = waves([0.7, 0.7, 0.7, 0.7], [1, 1, 0.6, 0.6])
+    assert upset.upset(kept, [("y", "y_n")], True, 1.5, "case")
+    assert not upset.upset(waves([1, 1, 0.8, 1], [0.7] * 4), [("y", "y_n")], True, 1.5, "case")
+
+
+def test_level_rails_before_the_strike_fail():
+    with pytest.raises(upset.UpsetError, match="level"):
+        upset.upset(waves([1, 0.7, 1, 1], [1, 0.7, 0.7, 0.7]), [("y", "y_n")], False, 1.5, "case")
+
+
+def test_a_run_without_samples_after_the_strike_fails():
+    with pytest.raises(upset.UpsetError, match="no samples"):
+        upset.upset(waves([1, 1], [0.7, 0.7]), [("y", "y_n")], False, 5.0, "case")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_picks_the_smaller_charge(order):
+    copies = [("A=0, positive", 4e-15), ("A=1, negative", None), ("A=1, positive", 9e-15)][::order]
+    assert upset.least(copies) == (4e-15, "A=0, positive")
+    assert upset.least([("A=0, positive", None)]) == (None, None)
+
+
+# Document table
+
+def table_text(rows):
+    return "\n".join(upset.simple_table(upset.COLUMNS, rows)) + "\n"
+
+
+def test_compare_within_and_past_the_tolerance():
+    committed = upset.read_table(table_text([[BUFFER, "Y", "15.80", "4.860", "not run", "not run", "5",
+                                              "A=0, positive"]]))
+    for found, same in ((5.14e-15, True), (5.16e-15, False), (4.86e-15, True), (4.84e-15, False)):
+        differences = upset.compare({(BUFFER, "Y", HOT): [("A=0, positive", found)]}, committed)
+        print(f"compare: {found * 1e15:.2f} fC against 5 fC: {differences or 'same'}")
+        assert (not differences) == same
+
+
+def test_compare_none_against_a_charge_both_ways():
+    committed = upset.read_table(table_text([
+        [BUFFER, "Y", "15.80", "4.860", "not run", "not run", "5", "A=0, positive"],
+        [BUFFER, "t", "0.97", "4.860", "not run", "not run", upset.NONE, "no copy"]]))
+    differences = upset.compare({(BUFFER, "Y", HOT): [("A=0, positive", None)],
+                                 (BUFFER, "t", HOT): [("A=0, positive", 5e-15)]}, committed)
+    print(f"compare: {differences}")
+    assert len(differences) == 2
+
+
+def test_compare_a_node_missing_from_the_document():
+    committed = upset.read_table(table_text([[BUFFER, "Y", "15.80", "4.860", "not run", "not run", "5",
+                                              "A=0, positive"]]))
+    assert upset.compare({(BUFFER, "Y_N", HOT): [("A=0, negative", 5e-15)]}, committed)
+
+
+@pytest.mark.parametrize("text", ["", "no table here\n", "Cell  Node\n=====\n=====\n"])
+def test_a_document_without_a_table_fails(text):
+    with pytest.raises(upset.UpsetError):
+        upset.read_table(text)
+
+
+def test_a_garbled_row_fails():
+    text = table_text([[BUFFER, "Y", "15.80", "4.860", "not run", "not run", "5", "A=0, positive"]])
+    with pytest.raises(upset.UpsetError, match="row"):
+        upset.read_table(text.replace("A=0, positive", "").replace("  5  ", "  five  "))
+    with pytest.raises(upset.UpsetError, match="charge"):
+        upset.read_table(text.replace("  5  ", "  five  "))
+
+
+# Inputs
+
+def test_missing_netlists_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(upset, "NETLISTS", tmp_path)
+    with pytest.raises(upset.UpsetError, match="no netlist"):
+        upset.netlists()
+
+
+def test_missing_kit_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(upset.UpsetError, match="kit netlist not found"):
+        upset.kit_subcircuit()
+
+
+def test_an_unknown_cell_fails(capsys):
+    assert upset.main(["--cells", "nokit_dff"]) == 2
+    assert "not a cell of the study" in capsys.readouterr().err
+
+
+def test_a_garbled_capacitor_fails():
+    subcircuit = upset.bench.Subcircuit("cell", ["Y", "VSS"], [".subckt cell Y VSS", "C1 Y VSS ten", ".ends"])
+    with pytest.raises(upset.UpsetError, match="capacitor"):
+        upset.capacitance(subcircuit, "Y")
+
+
+# Layout names
+
+def test_unlabelled_nets_are_matched_by_their_transistors():
+    drawn = [Device("nmos", "A", ("Y", "$3"), None, (0, 0)), Device("nmos", "A_N", ("Y_N", "$3"), None, (1, 0)),
+             Device("nmos", "VBN", ("$3", "VSS"), None, (2, 0))]
+    subcircuit = upset.bench.Subcircuit("cell", ["Y", "Y_N", "A", "A_N", "VBN", "VSS"], [
+        ".subckt cell Y Y_N A A_N VBN VSS",
+        "X0 Y A t VSS sg13_hv_nmos w=1u l=1u", "X1 Y_N A_N t VSS sg13_hv_nmos w=1u l=1u",
+        "X2 t VBN VSS VSS sg13_hv_nmos w=1u l=2u", ".ends"])
+    assert upset.drawn_names(drawn, subcircuit) == {"Y": "Y", "Y_N": "Y_N", "$3": "t", "VSS": "VSS"}
+
+
+def test_an_ambiguous_net_is_left_out():
+    drawn = [Device("nmos", "A", ("$1", "VSS"), None, (0, 0)), Device("nmos", "A", ("$2", "VSS"), None, (1, 0))]
+    subcircuit = upset.bench.Subcircuit("cell", ["A", "VSS"], [
+        ".subckt cell A VSS", "X0 p A VSS VSS sg13_hv_nmos w=1u l=1u", "X1 q A VSS VSS sg13_hv_nmos w=1u l=1u",
+        ".ends"])
+    assert upset.drawn_names(drawn, subcircuit) == {"VSS": "VSS"}
+
+
+def test_buffer_nodes_take_the_spacing_of_its_one_pair(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    drawn = rulecheck.read_cell(upset.LAYOUT / f"{BUFFER}.gds", BUFFER, table())
+    pairs = rulecheck.find_pairs(drawn.devices)
+    spacings = upset.pair_spacings(BUFFER, upset.netlists()[BUFFER])
+    print(f"pairs: {spacings}, the rule check's pair {pairs[0].apart * drawn.unit:.3f} um")
+    assert len(pairs) == 1
+    assert spacings == {node: pytest.approx(pairs[0].apart * drawn.unit) for node in ("Y", "Y_N", "t")}
+
+
+# Simulation
+
+@pytest.fixture(scope="module")
+def buffer_runs(tmp_path_factory):
+    """Strike BUF's Y twice, its tail once and its Y with ten times the time constants, at 125 C."""
+    folder = tmp_path_factory.mktemp("upset")
+    tasks = {"first": (BUFFER, "Y", HOT, str(folder / "first"), upset.TIME_RISE, upset.TIME_FALL),
+             "second": (BUFFER, "Y", HOT, str(folder / "second"), upset.TIME_RISE, upset.TIME_FALL),
+             "tail": (BUFFER, "t", HOT, str(folder / "first"), upset.TIME_RISE, upset.TIME_FALL),
+             "slow": (BUFFER, "Y", HOT, str(folder / "slow"), upset.TIME_RISE * 10, upset.TIME_FALL * 10)}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        results = upset.run_all(list(tasks.values()), 2)
+    return folder, {name: result[3] for name, result in zip(tasks, results)}
+
+
+def test_buffer_output_against_its_capacitance_times_swing(buffer_runs, monkeypatch):
+    folder, copies = buffer_runs
+    charge, label = upset.least(copies["first"])
+    assert charge is not None, "no strike on Y upset BUF"
+
+    # Read the swing before the strike from the first run
+    waves = measure.read_wrdata(folder / "first" / f"{BUFFER}.Y.{HOT}" / "strike1.txt")
+    before = waves["time"] < upset.SLOW.strike_at
+    swing = abs(waves["v(k0_y)"][before][-1] - waves["v(k0_y_n)"][before][-1])
+
+    # Compare with the explicit capacitance times that swing
+    monkeypatch.chdir(ROOT)
+    capacitance = upset.capacitance(upset.netlists()[BUFFER], "Y")
+    hand = capacitance * swing
+    print(f"upset: Y of BUF at 125 C, {charge * 1e15:.3f} fC ({label}); by hand {capacitance * 1e15:.2f} fF "
+          f"times {swing * 1e3:.1f} mV is {hand * 1e15:.3f} fC")
+    assert charge == pytest.approx(hand, rel=0.4)
+
+
+def test_the_same_node_twice_gives_the_same_charge(buffer_runs):
+    _, copies = buffer_runs
+    print(f"upset: {copies['first']} and {copies['second']}")
+    assert copies["first"] == copies["second"]
+
+
+def test_a_node_with_no_upset_is_reported_as_none(buffer_runs):
+    _, copies = buffer_runs
+    print(f"upset: tail of BUF {copies['tail']}")
+    assert all(charge is None for _, charge in copies["tail"])
+    assert upset.least(copies["tail"]) == (None, None)
+
+
+def test_longer_time_constants_leave_the_charge(buffer_runs):
+    _, copies = buffer_runs
+    fast, slow = upset.least(copies["first"])[0], upset.least(copies["slow"])[0]
+    print(f"upset: Y of BUF {fast * 1e15:.3f} fC, with ten times the time constants {slow * 1e15:.3f} fC")
+    assert slow == pytest.approx(fast, rel=0.05)

@@ -18,7 +18,7 @@ Then run the tests and the sign-off:
 make test
 ```
 
-`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. It then places and routes the routed block in `build/block/`. `make test` then runs pytest, the hardening rule check of `make rulecheck`, `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
+`make` writes every view into `build/`: the layouts, the extracted netlists, the LEF, and from the characteriser the Liberty files, the Verilog model and the cell table. It then places and routes the routed block in `build/block/`. `make test` then runs pytest, the hardening rule check of `make rulecheck`, one cell of the upset study against its committed table (`make hardening-check`), `signoff run signoff/rampart.toml` for the library and `signoff run signoff/bias.toml` for the bias block alone on nine corners. The sign-off compares each committed view in `lef/`, `lib/`, `verilog/` and `doc/cells.rst` with the one just built. After a change that moves a view, run `make views` to copy the built views over the committed ones, and commit them.
 
 ## Routed block
 
@@ -39,6 +39,10 @@ The sign-off's routed check compares each cell in that GDS with the cell as draw
 
 `flow/settings.tcl` holds the flow's settings. `BLOCK_ROWS` and `BLOCK_UTILIZATION` in the environment override two of them, the number of rows and the share of each row that the cells take.
 
+## Hardening
+
+`make rulecheck` checks the guard rings and the pair spacing of every drawn cell on its GDS. `make hardening` runs the upset study. It strikes every node of BUF, AND2, XOR2, DLAT, the bias block and the kit's `sg13g2_dfrbp_1` with charge pulses of both polarities at -40 and 125 C, and writes `doc/hardening.rst`. It runs one ngspice per worker, as many workers as there are cores. After a change to a cell or to the bias block, run it and commit the new table, since `make hardening-check` reruns `rampart_buf_1` at 125 C and compares it with the committed one.
+
 ## Sign-off
 
 The project needs the `signoff` command, which the `chip` machine provides. It judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that the library is not signed off yet.
@@ -51,6 +55,7 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/layout/` | devices, rings, the row frame and one generator per cell |
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
 | `rampart/hardening/rulecheck.py` | the hardening rule check of the guard rings and the pair spacing, on each cell's GDS |
+| `rampart/hardening/upset.py` | the upset study, which writes the critical charge of every node to `doc/hardening.rst` (`make hardening`) |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
 | `rampart/block.py` | writes the routed block's netlist from the cell list |
 | `flow/` | the OpenROAD flow of the routed block and its settings |
@@ -60,7 +65,7 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `lib/`, `verilog/` | the generated Liberty files, one for each corner, and the Verilog model |
 | `cells/` | the hand-written schematics |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the specification, the row template and the design review |
+| `doc/` | the specification, the cell table, the upset table and the design review |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the deliberate test bugs of the `[[fault]]` entries in `tests/faults/` |
 
-Read `doc/spec.rst` for the operating point, the row template and the bias block, `doc/cells.rst` for each cell's figures at each corner, and `doc/design_review.rst` for the findings that shaped the plan.
+Read `doc/spec.rst` for the operating point, the row template and the bias block, `doc/cells.rst` for each cell's figures at each corner, `doc/hardening.rst` for the critical charge of every node, and `doc/design_review.rst` for the findings that shaped the plan.
