@@ -86,7 +86,7 @@ The first review worked each case with short ngspice runs on the kit's hv models
      - the first routed block needed the end cells and both converters
      - lesser
      - end and fill cells with the first cells, and STSCL pairs as the first block's ports
-     - ``rampart_end`` and ``rampart_fill_1`` in the library, and ``rampart:routed``, pending until the block is routed
+     - ``rampart_end`` and ``rampart_fill_1`` in the library, and the ``routed`` check of the routed block, which puts ``rampart_end`` at both ends of every row and fills the gaps with ``rampart_fill_1`` (``make block``)
 
 Second review
 -------------
@@ -96,7 +96,7 @@ The second review read the plan and the specification without simulating. Each c
 - S1, ``s1_rails.sp`` at tt and 27 C, with 10 fF on Y and 100 fF on Y_N: Y reaches half swing 1.13 us after the input edge, when Y_N has fallen by only 84 mV, and the rails cross 0.50 us later.
 - S3, ``s3_vbp_step.sp`` at tt and 125 C: the swing is 300 mV at VBP = 0.833 V and 27 mV with VBP 0.3 V lower.
 
-When the review was held none of the parts that the cases name was built, so each rule was written into this page. S1's arcs are now built, and what is still open stands in ``signoff/pending``.
+When the review was held none of the parts that the cases name was built, so each rule was written into this page. S1's arcs and constraints and S3's strikes are now built, and what is still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ When the review was held none of the parts that the cases name was built, so eac
      - Liberty functions name only A, so static timing never times A_N. A BUF with 10 fF on Y and 100 fF on Y_N reaches half swing on Y while Y_N has moved at most 30 mV, and an accepted clock edge stores the wrong bit.
      - serious
      - the characteriser writes arcs and constraints from every complementary input (A_N, D_N, CLK_N) with the opposite sense, so that the later rail bounds the crossing
-     - the characteriser writes every arc of a true input again from its complement with the opposite sense, which the ``liberty`` check reads. Constraints from CLK_N and D_N wait for the latch, ``brief:liberty:complementary_constraints``
+     - the characteriser writes every arc of a true input again from its complement with the opposite sense, which the ``liberty`` check reads. The latch's setup and hold of D and D_N stand against the falling edge of CLK and the rising edge of CLK_N
    * - S2
      - the multiplier slice wired .A(x_n), .A_N(x_n) matches its Python reference in Icarus, passes LVS against the same netlist, and has no valid level in silicon
      - serious
