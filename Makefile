@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib block views test pytest rulecheck hardening hardening-check signoff clean lock review references sizing
+.PHONY: all gds magic islands extracted lef lib characterise block views test pytest rulecheck hardening hardening-check signoff clean lock review references sizing
 
 all: lef islands lib block
 
@@ -38,6 +38,9 @@ lib: extracted lef
 	$(STAMP)
 	$(PYTHON) -m rampart.characterise
 	$(call ELAPSED,characterisation)
+
+# The name that the generated views give the step above
+characterise: lib
 
 # Netlist, flow and GDS of the routed block
 block: gds lef
