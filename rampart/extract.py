@@ -18,6 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rampart.gds import GdsError, read_gds
 from rampart.rules import SWING, RuleError, kit_root, table, typical_supply
 
 MAGIC_FOLDER = Path("build/magic")
@@ -393,19 +394,11 @@ class Island:
 
 def read_islands(path, cell):
     """Find every NWell island of the layout, its drawn area and perimeter, and its net."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"layout not found: {path} "
-                           f"(draw it with `python -m rampart.layout {cell}`)")
     try:
         rules = table()
-        layout = db.Layout()
-        layout.read(str(path))
-    except (RuleError, RuntimeError) as error:
-        raise ExtractError(f"cannot read {path}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractError(f"{path} holds no cell {cell}")
+        layout, top = read_gds(path, cell)
+    except (RuleError, GdsError) as error:
+        raise ExtractError(str(error)) from error
     unit = layout.dbu
 
     # Load the conducting layers

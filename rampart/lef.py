@@ -18,6 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rampart.gds import GdsError, read_gds
 from rampart.rules import RuleError, table
 
 GENERATOR = "rampart.lef"
@@ -120,18 +121,10 @@ def read_ports(cell, folder):
 
 def read_layout(cell, folder):
     """Return the layout of build/gds/CELL.gds and its top cell, which must be named CELL."""
-    path = Path(folder) / f"{cell}.gds"
-    if not path.is_file():
-        raise LefError(f"{cell}: GDS not found: {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: cannot read the GDS: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{path}: holds no cell named {cell}")
-    return layout, top
+        return read_gds(Path(folder) / f"{cell}.gds", cell)
+    except GdsError as error:
+        raise LefError(f"{cell}: {error}") from error
 
 
 def flat_region(layout, top, layer):

@@ -135,7 +135,7 @@ def test_missing_gds_fails(tmp_path):
     empty.mkdir()
     result = run_lef("--gds", empty, "--out", tmp_path / "lef", "rampart_fill_1")
     assert result.returncode != 0
-    assert "GDS not found" in result.stderr
+    assert "rampart_fill_1.gds not found" in result.stderr
 
 
 def test_missing_schematic_fails(layouts, tmp_path):

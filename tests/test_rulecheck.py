@@ -271,7 +271,7 @@ def test_both_close_pairs_fail(tmp_path, spacings):
 def test_missing_gds_fails(tmp_path):
     result = run_check(tmp_path, CASE)
     assert result.returncode == 2
-    assert f"rulecheck: {CASE}: error: {tmp_path / CASE}.gds not found" in result.stderr
+    assert f"rulecheck: {CASE}: error: GDS {tmp_path / CASE}.gds not found" in result.stderr
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -37,6 +37,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rampart.gds import GdsError, read_gds
 from rampart.rules import RuleError, table
 
 LAYOUT_FOLDER = Path("build/gds")
@@ -104,17 +105,10 @@ class Drawn:
 
 def read_cell(path, cell, rules):
     """Extract the devices and the rings of a cell from its GDS."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} not found (draw it with make gds)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} is no readable GDS: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{path} holds no cell {cell}")
+        layout, top = read_gds(path, cell)
+    except GdsError as error:
+        raise CheckError(str(error)) from error
     unit = layout.dbu
 
     # Put a substrate under the whole cell, for the NMOS bulk

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rampart.gds import GdsError, read_gds
 from rampart.rules import table
 
 LAYOUT_FOLDER = Path("build/gds")
@@ -36,14 +37,10 @@ def cut(cell, folder=LAYOUT_FOLDER):
     """Cut the gap into CELL.gds in place; return a line that says what was done."""
     rules = table()
     path = Path(folder) / f"{cell}.gds"
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise DamageError(f"cannot read {path}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise DamageError(f"{path} holds no cell {cell}")
+        layout, top = read_gds(path, cell)
+    except GdsError as error:
+        raise DamageError(str(error)) from error
     if top.child_cells():
         raise DamageError(f"{cell} holds subcells, and this cuts only a flat cell")
     unit = layout.dbu

@@ -54,6 +54,7 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/rules.py` | the rule table: kit rules read from the kit, the row template and the hardening rules |
 | `rampart/layout/` | devices, rings, the row frame and one generator per cell |
 | `rampart/extract.py` | adds each NWell island's junction capacitance to Magic's netlist |
+| `rampart/gds.py` | reads one cell's GDS for the island script, the LEF writer and the rule check |
 | `rampart/hardening/rulecheck.py` | the hardening rule check of the guard rings and the pair spacing, on each cell's GDS |
 | `rampart/hardening/upset.py` | the upset study, which writes the critical charge of every node to `doc/hardening.rst` (`make hardening`) |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
