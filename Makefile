@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m rampart.layout --list)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib characterise block views test pytest rulecheck hardening hardening-check signoff clean lock review references sizing
+.PHONY: all gds magic islands extracted lef lib characterise block views test pytest rulecheck hardening hardening-check mismatch signoff clean lock review references sizing
 
 all: lef islands lib block
 
@@ -85,6 +85,12 @@ hardening: extracted
 	$(STAMP)
 	$(PYTHON) -m rampart.hardening.upset
 	$(call ELAPSED,upset study)
+
+# Swing of BUF under the kit's mismatch models, which writes its tables into doc/spec.rst
+mismatch: extracted
+	$(STAMP)
+	$(PYTHON) -m rampart.mismatch
+	$(call ELAPSED,mismatch study)
 
 # One cell at one corner of the study, against the committed table
 hardening-check: extracted

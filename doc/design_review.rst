@@ -121,4 +121,89 @@ When the review was held none of the parts that the cases name was built, so eac
      - a 45 fC strike on the bias amplifier's output moves VBP by about 0.3 V, the swing of every stage on the row collapses for some 4 us, and every latch may restart wrong, while the upset study strikes only cell nodes
      - serious
      - the upset study strikes VBP, VBN and the bias block's internal nodes with holding latches of both values on the tracks, and the VBP capacitor and drive are sized from the result within the loop's limits
-     - the strikes on every node of ``rampart_bias`` in ``doc/hardening.rst``, judged by latches holding each value on its tracks. The VBP capacitor and the amplifier's drive are not sized from the result yet, ``brief:hardening:vbp_sizing``
+     - the strikes on every node of ``rampart_bias`` in ``doc/hardening.rst``, judged by latches holding each value on its tracks. The VBP capacitor and the amplifier's drive are sized from the result in the bias block's redesign, finding B1 below
+
+Review of the plan for the grown set
+------------------------------------
+
+After the central cells, the bias block and the hardening study were built, the plan gained the sections on mismatch, reset, the converters, the views in a user's flow and the blocks, and its locked limits gained the rows of the grown set, with the mismatch rows made binding. One reviewer worked cases through the plan by reading. Its full text is the plan's own "Review of the plan for the grown set and the blocks". R16 to R19 concern parts that are not built yet, so their covers are rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - a 0.3 by 4 um bulk-drain load has a threshold sigma of 4.1 mV and moves the swing by 2.4 to 3.3 times that, so the stage's two loads gave 5.6 mV of swing sigma at 27 C and about twice that is expected at -40 C, most of a 10 mV budget
+     - serious
+     - the budget shared in numbers (amplifier about 4 mV, the three loads together about 6 mV, each tail 2 to 3 mV), a replica of several stage copies allowed, and larger loads sent through a design review
+     - the binding rows ``swing_mismatch`` and ``swing_mismatch_most`` at each tt corner, and the mismatch study of ``make mismatch`` (``rampart/mismatch.py``), whose table in ``doc/spec.rst`` gives each group's sigma and each device's share at -40, 27 and 125 C. The stage's tail and loads are not resized yet, ``brief:study:mismatch`` and ``rampart:spec:swing_mismatch``
+   * - R16
+     - with Q = 1 and a 5 us RST pulse while CLK is high, a slave clocked by CLK & !RST stays closed and keeps 1
+     - serious
+     - the reset beside the clock pair in both latches, and the master's D gated as D & !RST
+     - ``brief:cell:rampart_dffr_1``, pending
+   * - R17
+     - the slice's extracted bench over every word at eight corners came to about 160 core-minutes
+     - serious
+     - a 10 minute budget line for both blocks, a short list of words in ngspice and every word in Icarus
+     - ``brief:block:ring7``, ``brief:block:csdmul5``, ``brief:signoff:ring7`` and ``brief:signoff:csdmul5``, pending
+   * - R18
+     - seven sg13g2_and2_1 with one input high form a ring of buffers, which has two stable states and no period
+     - lesser
+     - the AND2 ring closed through one sg13g2_inv_1, whose share comes from a ring of seven inverters
+     - ``brief:report:kit_comparison``, pending
+   * - R19
+     - a block signed off on Magic's netlist alone misses about 6 fF and 70 pA at 125 C on every output
+     - lesser
+     - each merged block goes through the island script
+     - ``brief:block:ring7`` and ``brief:block:csdmul5``, pending
+
+Redesign of the bias block
+--------------------------
+
+The mismatch study and the upset study showed that the first bias block set the swing's spread and the row's weakest node. Its redesign went to one reviewer, who had the specification, the plan and the proposed schematic, and who worked cases with schematic-level ngspice runs on the kit's hv models. B1 is the case that started the redesign. B2 to B6 are the reviewer's findings. Where a finding changed the design, the change is in ``cells/rampart_bias.spice`` and its layout, and the cover was run on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - the first bias block at tt with the kit's mismatch models (``make mismatch`` on that block): the swing of BUF had a sigma of 40 mV at 27 C and 86 mV at -40 C. One sigma of an output mirror device moved it by 17 to 20 mV and one of a folding source by 12 to 14 mV, since they carried eight times the input pair's current. At -40 C samples 3 and 18 swung 2 to 4 mV, a dead row, and in the amplifier-only run samples 0 and 13 held VBP at 50 to 70 mV. The sign-off's own sample 27 at -40 C swung 5 mV. A negative strike of 23 fC on VBP or on ``ma`` upset the latches on the tracks
+     - serious
+     - the amplifier's tail raised to a stage's current and its pair to 4 by 12 um, folding sources of twice each half's current at 1 by 16 um with a diode of their own length, a 1 by 24 um output mirror, four copies of the stage's conducting branch as the replica, and a 6.6 by 16.4 um VBP capacitor. The block grew from 32 to 89 sites
+     - ``make mismatch``, whose table gives the amplifier 2.3 to 2.4 mV of swing sigma, the rows of ``signoff/bias.toml`` at nine corners and of ``signoff/rampart.toml`` at six, and the strikes on ``VBP`` and ``ma`` in ``doc/hardening.rst`` with the charge grid extended to 100 fC
+   * - B2
+     - the tail XM8 and the folding sources' sink XM6 were 1 by 2 um each, so their current ratio had a sigma of about 25% at -40 C. In 1000 samples at tt, -40 C two (seeds 138 and 389) let the tail take both folding sources' whole current: a cascode branch fell to 4 fA, the phase margin with no stage to 26.6 degrees and the settling with 64 stages to 945 us. With XM8's threshold 22 mV low the amplifier stayed dead from a forced start, VBP at 0 V and a swing of 3.8 mV
+     - serious
+     - XM6 and XM8 drawn alike at 3 by 12 um, so that their ratio moves by a few percent. In the review's own runs on the schematic, 500 samples at tt, -40 C and 200 at ss, -40 C then kept at least 2.2 nA in each cascode branch, against 5 nA nominal
+     - the mismatch study, which reads both cascode branches in 1000 samples of the extracted block at tt and ss, -40 C and gives the least in ``doc/spec.rst``, the loop and start-up rows at nine corners, and ``tests/test_bias_layout.py``, which holds XM6 and XM8 to one size in the schematic, as LVS holds the layout to it
+   * - B3
+     - four copies of today's 1 by 2 um tail leave the replica's tails 6.9, 7.7 and 5.0 mV of swing sigma at 27, -40 and 125 C, against 2 to 3 mV for each tail, and the stage's own tail gives 12 to 16 mV
+     - serious
+     - the stage's tail and loads and the replica's copies are resized together in the second part of the mismatch work, so that the replica stays the stage's exact copy
+     - ``rampart:spec:swing_mismatch`` and ``brief:study:mismatch``, pending
+   * - B4
+     - the loop's phase margin with no stage fell to 48.6 degrees over 30 mismatch samples at ff, -40 C on the schematic, 3.6 degrees above the limit
+     - lesser
+     - the margin measured again on the extracted block, nominal at nine corners and over 30 mismatch samples at ff and tt, -40 C
+     - the rows ``loop_margin_empty`` and ``loop_margin_full`` of ``signoff/bias.toml``, and the mismatch study, which runs the loop bench on 30 samples of the extracted block at tt and ff, -40 C and gives the least margins in ``doc/spec.rst``
+   * - B5
+     - the plan did not place the capacitor or state its well, whose leakage moves the swing at 125 C (343 pA for a 9.2 by 21.3 um well, about 3 mV of swing)
+     - lesser
+     - the capacitor drawn in an island of its own across the tracks, 193 um2 of NWell on VBP, whose diode the island script and the benches take from the GDS
+     - the swing and high-level rows at 125 C, whose bench puts the kit's diode on every island of the drawn block
+   * - B6
+     - ``doc/spec.rst`` still gave the first block's device names, currents, capacitor and size
+     - lesser
+     - ``doc/spec.rst`` written again with the redesign, and its tables measured again
+     - the bias block's section of ``doc/spec.rst``, with the run named under each table

@@ -688,11 +688,12 @@ def buffer_text(context, subcircuits):
 
 
 def opened_bias(subcircuit):
-    """Return the bias block with the replica load's gate taken off VBP onto a new port VBP_LOOP.
+    """Return the bias block with the replica loads' gates taken off VBP onto a new port VBP_LOOP.
 
-    The replica load is the one PMOS whose gate is VBP and whose bulk is its
-    drain. Its gate is where the loop is broken, between the amplifier's
-    output with all its capacitance and the replica.
+    The replica loads are the PMOS whose gate is VBP and whose bulk is their
+    drain, one for each copy of the stage's conducting branch. Their gates are
+    where the loop is broken, between the amplifier's output with all its
+    capacitance and the replica.
     """
     found = []
     lines = list(subcircuit.lines)
@@ -704,13 +705,13 @@ def opened_bias(subcircuit):
         drain, gate, _, bulk = nodes[:4]
         if gate.upper() == "VBP" and drain == bulk and drain.upper() != "VBP":
             found.append(index)
-    if len(found) != 1:
-        raise BenchError(f"{subcircuit.name}: found {len(found)} replica loads with the gate on VBP, "
-                         f"not one")
-    words = split_words(lines[found[0]])
-    nodes = [word for word in words[1:] if "=" not in word]
-    nodes[1] = "VBP_LOOP"
-    lines[found[0]] = " ".join([words[0], *nodes, *[word for word in words[1:] if "=" in word]])
+    if not found:
+        raise BenchError(f"{subcircuit.name}: found no replica load with the gate on VBP")
+    for index in found:
+        words = split_words(lines[index])
+        nodes = [word for word in words[1:] if "=" not in word]
+        nodes[1] = "VBP_LOOP"
+        lines[index] = " ".join([words[0], *nodes, *[word for word in words[1:] if "=" in word]])
     opened = Subcircuit(f"{subcircuit.name}_open", subcircuit.ports + ["VBP_LOOP"], lines)
     return with_lines(opened, [], name=opened.name, ports=opened.ports)
 

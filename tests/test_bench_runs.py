@@ -85,10 +85,15 @@ def test_margin_against_step_overshoot(loop_run, tmp_path, capsys):
     assert stepped == pytest.approx(margin, abs=12)
 
 
-def test_drawn_loop_is_beyond_the_step_method(loop_run, tmp_path):
-    print("step of VSWREF on the drawn bias block, whose margin is near 78 degrees")
-    with pytest.raises(bench.BenchError, match="cannot tell it"):
-        bench.step(bench_context(loop_run, tmp_path))
+def test_drawn_loop_against_step_overshoot(loop_run, tmp_path, capsys):
+    """The drawn block's margin is low enough for a step to overshoot, so the two methods meet on it too."""
+    bench.step(bench_context(loop_run, tmp_path))
+    printed = capsys.readouterr().out
+    print(printed)
+    stepped = float(re.search(r"^margin_step_deg = (\S+)$", printed, re.MULTILINE)[1])
+    margin = loop_run["figures"]["margin_empty_deg"]
+    print(f"drawn block: Middlebrook {margin:.1f} degrees, step overshoot gives {stepped:.1f} degrees")
+    assert stepped == pytest.approx(margin, abs=12)
 
 
 def test_full_row_has_more_margin(loop_run):
@@ -138,13 +143,13 @@ def test_stage_and_bias_current_against_hand(loop_run, tmp_path, capsys):
     stage = [float(value) for value in re.findall(r"^stage_na = (\S+)$", printed, re.MULTILINE)]
     bias = float(re.search(r"^bias_na = (\S+)$", printed, re.MULTILINE)[1])
 
-    # A stage mirrors IREF 1:1. The block has five 10 nA branches besides IREF: the VBN
-    # diode, the cascode bias, the two folding sources, which carry the amplifier's tail,
-    # and the replica.
-    print(f"stage {stage} nA against 10 nA, bias block {bias:.2f} nA against 50 nA")
+    # A stage mirrors IREF 1:1. The block has nine branches of about 10 nA besides IREF: the
+    # VBN diode, the cascode gates' diode, the folding sources' diode, the two folding sources,
+    # which carry the amplifier's tail, and the replica's four copies.
+    print(f"stage {stage} nA against 10 nA, bias block {bias:.2f} nA against 90 nA")
     assert len(stage) == 2
     assert all(value == pytest.approx(10.0, rel=0.05) for value in stage)
-    assert bias == pytest.approx(50.0, rel=0.10)
+    assert bias == pytest.approx(90.0, rel=0.10)
 
 
 def test_headroom_against_a_lone_load(loop_run, tmp_path, capsys):

@@ -1,44 +1,73 @@
 # rampart_bias layout
-"""The replica bias block, with two islands below the tracks and the replica load and NMOS row above them.
+"""The replica bias block in four zones, left to right.
 
-The VDD island holds the seven PMOS whose bulk is VDD in one row, below the
-tracks, because their 0.5 um widths do not fit the NWell band. Each of their
-outputs leaves the island's ring through Metal2, lands in Metal1 just above
-the ring and rises under the tracks to the NMOS row, moving sideways on a
-Metal2 lane above the tracks where it must. The VBP capacitor's island stands
-beside the VDD island, and the replica load's island sits in the band above it.
+Replica: four copies of a stage's conducting branch, each a load in its own
+island in the NWell band above a pair device and a tail below the tracks, as
+in BUF. Below the copies lie the output mirror, the VBN diode and the VPC
+sink.
+Amplifier: the input pair above the tracks, and below them the tail with the
+folding sources' sink, the two of one size.
+VDD island: the PMOS whose bulk is VDD, in two rows across the tracks.
+Capacitor: the VBP capacitor in an island of its own, across the tracks.
+
+Metal1 runs vertically and crosses the tracks, Metal2 carries the short
+horizontal lanes, and Metal3 carries MA, VPC and VPF to the VDD island.
 """
 
 from rampart.layout.devices import draw_mos, source_drain_length
 from rampart.layout.draw import Box, Canvas, snap
 from rampart.layout.row import draw_island, draw_row_frame, track_x
 from rampart.layout.schematic import read_devices
-from rampart.layout.stage import draw_load, load_island_size
-from rampart.rules import grid_snap
+from rampart.layout.stage import PIN_TOP, PIN_WIDTH, draw_load, load_island_size
 
 NAME = "rampart_bias"
-SITES = 32
+SITES = 89
 
-# Gaps between separate actives, wide enough for two via landings side by side
-PMOS_GAP = 0.40
-NMOS_GAP = 0.60
+# Replica copies, their loads, pair devices and tails, left to right
+LOADS = ("XM17", "XM18", "XM19", "XM20")
+PAIR_DEVICES = ("XM21", "XM22", "XM23", "XM24")
+TAILS = ("XM25", "XM26", "XM27", "XM28")
 
-# Metal2 lanes above the tracks, one Metal2 pitch apart
-LOW_LANE = 7.40
-HIGH_LANE = 7.88
+# Rows of NMOS below the tracks: the mirror's two rows, then the replica row
+MIRROR_LOW = 1.30
+MIRROR_HIGH = 3.22
+REPLICA_ROW = 4.76
 
-# Least distance between two Metal1 verticals that may carry via landings
-VERTICAL_PITCH = 0.60
+# Left ends of the mirror's rows and of the small NMOS
+MIRROR_LEFT = 1.40
+MIRROR_SHIFT = 1.00
+SMALL_GAP = 0.66
 
-# Groups of devices that share diffusions, left to right
-VDD_CHAINS = (("XM1", "XM2"), ("XM10", "XM9", "XM11"), ("XM12",), ("XM5",))
-REPLICA_CHAIN = ("XM16", "XM17")
-RIGHT_CHAINS = (("XM6",), ("XM3", "XM4"), ("XM13", "XM14"))
+# Amplifier zone: the pair's top just below the top ring's implant, the tail's row at the bottom
+PAIR_TOP = 11.11
+TAIL_BOTTOM = 1.30
+PAIR_GAP = 0.86
 
+# Room between the VDD island's ring and its rows' actives, pSD.i and pSD.d1
+ISLAND_IMPLANT = 0.43
 
-def contact_offset(rules):
-    """Return the distance from an active's edge to the centre of its contact column."""
-    return snap(rules("Cnt.c") + rules("Cnt.a") / 2)
+# Lanes: Metal2 inside a zone, Metal3 between zones. The Metal3 trunks cross none of
+# each other: VPF runs lowest, VPC above it, and MA over the band.
+T_LANE = 4.65
+VPC_LANE = 4.30
+VPF_CONTACT = 4.90
+FB_LANE = 7.30
+FA_LANE = 7.80
+VPF_TRUNK = 0.70
+VPC_TRUNK = 1.95
+MA_TRUNK = 9.60
+REP_BRIDGE = 8.30
+VDD_STRAP_VIA = 11.00
+
+# Metal2 between the vias of a stack, for M2.d
+STACK_PAD = (0.58, 0.26)
+
+# Metal2 straps from the VDD island's ring to the rail
+VDD_STRAPS = 3
+
+# Width of a Metal1 wire and of a Metal2 or Metal3 lane
+WIRE = 0.30
+LANE = 0.20
 
 
 def shared_step(rules):
@@ -46,151 +75,299 @@ def shared_step(rules):
     return snap(2 * rules("Cnt.c") + rules("Cnt.a"))
 
 
-def pad_span(rules, device_left, length):
-    """Return the gate contacts' x span, inset 0.25 on long gates and one contact wide on short ones."""
-    gate_left = device_left + source_drain_length(rules)
-    if length >= 1.0:
-        return (gate_left + 0.25, gate_left + length - 0.25)
-    centre = gate_left + length / 2
-    return (snap(centre - rules("Cnt.a") / 2), snap(centre + rules("Cnt.a") / 2))
+def draw_chain(canvas, devices, names, kind, left, bottom, pad, spans=None):
+    """Draw devices of one width left to right from (left, bottom), each sharing a diffusion with the next.
 
-
-def draw_chain(canvas, devices, names, kind, left, top, pad):
-    """Draw devices left to right with their actives' tops at top, each sharing a diffusion with the next."""
+    spans gives each device's gate contacts as offsets from its gate's left
+    end; by default they cover the gate 0.25 inside its ends.
+    """
     rules = canvas.rules
+    sd = source_drain_length(rules)
     drawn = {}
     for name in names:
         device = devices[name]
-        drawn[name] = draw_mos(canvas, name, kind, left, snap(top - device.width), device.width,
-                               device.length, pad=pad, pad_span=pad_span(rules, left, device.length))
+        gate_left = left + sd
+        start, end = (spans or {}).get(name, (0.25, device.length - 0.25))
+        drawn[name] = draw_mos(canvas, name, kind, left, bottom, device.width, device.length, pad=pad,
+                               pad_span=(snap(gate_left + start), snap(gate_left + end)))
         left = snap(drawn[name].active.right - shared_step(rules))
     return drawn
 
 
-def chain_width(rules, devices, names):
-    """Return the length of a chain's active along x."""
-    sd = source_drain_length(rules)
-    return snap(sum(2 * sd + devices[name].length for name in names) - (len(names) - 1) * shared_step(rules))
-
-
-def right_end(drawn):
-    return max(device.active.right for device in drawn.values())
-
-
-def join_pads(canvas, drawn, names, diodes, pad_side):
-    """Join the gate pads of the named devices, and the diode columns given, in Metal1.
-
-    The bus keeps M1.b from the source and drain columns that it passes.
-    """
-    space = canvas.rules("M1.b")
-    pads = [drawn[name].gate_pad for name in names]
-    left = min(box.left for box in pads + diodes)
-    right = max(box.right for box in pads + diodes)
-    if pad_side == "top":
-        bottom = snap(max(drawn[name].active.top for name in names) + space)
-        top = max(pad.top for pad in pads)
-        for column in diodes:
-            canvas.rect("Metal1", column.left, column.top - 0.01, column.right, top)
-    else:
-        bottom = min(pad.bottom for pad in pads)
-        top = snap(min(drawn[name].active.bottom for name in names) - space)
-        for column in diodes:
-            canvas.rect("Metal1", column.left, bottom, column.right, column.bottom + 0.01)
-    return canvas.rect("Metal1", left, bottom, right, top)
-
-
-def vertical(canvas, layer, x, bottom, top, width=0.26):
+def vertical(canvas, layer, x, bottom, top, width=WIRE):
     """Draw a vertical wire centred on x."""
     half = width / 2
     return canvas.rect(layer, x - half, min(bottom, top), x + half, max(bottom, top))
 
 
+def horizontal(canvas, layer, y, left, right, width=LANE):
+    """Draw a horizontal wire centred on y."""
+    half = width / 2
+    return canvas.rect(layer, min(left, right), y - half, max(left, right), y + half)
+
+
 def lane(canvas, y, from_x, to_x):
-    """Draw a horizontal Metal2 wire, as wide as a via's landing is high, with a via at each end."""
+    """Draw a horizontal Metal2 lane with a Via1 at each end."""
     canvas.via1(from_x, y)
     canvas.via1(to_x, y)
-    canvas.rect("Metal2", min(from_x, to_x) - 0.10, y - 0.10, max(from_x, to_x) + 0.10, y + 0.10)
+    horizontal(canvas, "Metal2", y, from_x - 0.10, to_x + 0.10)
 
 
-def jog(canvas, from_x, from_y, y, to_x, to_y):
-    """Rise in Metal1 from (from_x, from_y) to a Metal2 lane at y, cross it and rise to (to_x, to_y)."""
-    vertical(canvas, "Metal1", from_x, from_y, y)
-    lane(canvas, y, from_x, to_x)
-    vertical(canvas, "Metal1", to_x, y, to_y)
+def stack(canvas, x, y):
+    """Draw a Via1 and a Via2 on one point, from Metal1 to Metal3.
+
+    The Metal2 between them is grown to the kit's least Metal2 area.
+    """
+    canvas.via1(x, y)
+    canvas.via(2, x, y)
+    canvas.rect("Metal2", x - STACK_PAD[0] / 2, y - STACK_PAD[1] / 2, x + STACK_PAD[0] / 2, y + STACK_PAD[1] / 2)
 
 
-def free_x(pad, taken, clearance=VERTICAL_PITCH):
-    """Return the point of a pad nearest its centre whose x keeps clearance from every taken x."""
-    step = 0.05
-    reach = int((pad.right - pad.left) / 2 / step) - 3
-    for number in range(reach + 1):
-        for x in (snap(pad.centre_x - number * step), snap(pad.centre_x + number * step)):
-            if all(abs(x - other) >= clearance for other in taken):
-                return x
-    raise ValueError(f"no room on the pad {pad} for a vertical clear of {taken}")
+def trunk(canvas, points):
+    """Draw a Metal3 path through the given points, turning only at right angles, with a stack at each end."""
+    stack(canvas, *points[0])
+    stack(canvas, *points[-1])
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 == x1:
+            vertical(canvas, "Metal3", x0, y0 - 0.10, y1 + 0.10 if y1 > y0 else y1 - 0.10, LANE)
+        else:
+            horizontal(canvas, "Metal3", y0, x0 - 0.10 if x1 > x0 else x0 + 0.10,
+                       x1 + 0.10 if x1 > x0 else x1 - 0.10)
 
 
-def draw_vdd_island(canvas, devices):
-    """Draw the PMOS whose bulk is VDD in one row inside their island; return the devices and the island."""
+def pin_pad(canvas, name, x, bottom, top=PIN_TOP):
+    """Draw a port's Metal1 pad centred on the Metal2 track at x."""
+    half = PIN_WIDTH / 2
+    pad = Box(x - half, bottom, x + half, top)
+    canvas.box("Metal1", pad)
+    canvas.pin("Metal1", name, pad)
+    return pad
+
+
+def nearest_track(rules, x):
+    """Return the x of the Metal2 routing track nearest to x."""
+    return track_x(rules, int(round(x / rules.kit.pitch("Metal2") - 0.5)))
+
+
+# Replica zone
+
+def draw_replica(canvas, devices):
+    """Draw the four copies; return their islands and the x of the last copy's REP column."""
+    rules = canvas.rules
+    row = rules.row
+    island_width, island_height = load_island_size(rules)
+    pitch = island_width + row.island_spacing
+    vbp_top = row.vbp_track_y + row.track_width / 2
+    islands = []
+    rep_x = None
+    for number, (load_name, pair_name, tail_name) in enumerate(zip(LOADS, PAIR_DEVICES, TAILS)):
+        well_left = snap(row.island_inset + number * pitch)
+        load = devices[load_name]
+        drawn = draw_load(canvas, load_name, well_left, snap(row.band_top - island_height),
+                          row.vdd_via_y, vbp_top, load.width, load.length)
+        islands.append(drawn.island)
+
+        # Pair device's gate in the gap right of the island
+        gap_x = snap(well_left + island_width + row.island_spacing / 2)
+        sd = source_drain_length(rules)
+        pair_left = snap(gap_x - devices[pair_name].length / 2 - sd)
+        tail_left = snap(pair_left + shared_step(rules) - 2 * sd - devices[tail_name].length)
+        chain = draw_chain(canvas, devices, (tail_name, pair_name), "nmos", tail_left, REPLICA_ROW, "top")
+        tail, pair = chain[tail_name], chain[pair_name]
+
+        # Tail source down to the ring, over the mirror's gates
+        canvas.rect("Metal1", tail.left.left, row.ring_width - 0.01, tail.left.right, tail.left.top)
+
+        # Tail gate up to VBN in Metal2
+        x = snap(tail.gate_pad.centre_x)
+        canvas.via1(x, tail.gate_pad.centre_y)
+        canvas.rect("Metal2", x - 0.10, tail.gate_pad.centre_y, x + 0.10, row.vbn_track_y)
+
+        # Pair gate up the gap to VDD, over the top ring in Metal2
+        vertical(canvas, "Metal1", gap_x, pair.gate_pad.bottom, VDD_STRAP_VIA + 0.15)
+        canvas.via1(gap_x, VDD_STRAP_VIA)
+        canvas.rect("Metal2", gap_x - 0.10, VDD_STRAP_VIA, gap_x + 0.10, row.vdd_via_y)
+        canvas.via1(gap_x, row.vdd_via_y)
+
+        # REP column up to the next island's ring
+        column = pair.right
+        rep_x = snap(column.centre_x)
+        if number + 1 < len(LOADS):
+            next_ring_left = snap(well_left + pitch + rules("NW.e"))
+            canvas.rect("Metal1", column.left, column.top - 0.01, column.right, REP_BRIDGE + 0.15)
+            canvas.rect("Metal1", column.left, REP_BRIDGE - 0.15, next_ring_left + 0.10, REP_BRIDGE + 0.15)
+
+    # Label REP on the first ring for the island script
+    ring = islands[0].ring_outer
+    canvas.label("Metal1.text", "REP", snap(ring.left + rules.hardening.guard_ring_width / 2), snap(ring.centre_y))
+
+    # Join the islands' rings in Metal2, over the gates' VDD wires
+    width = rules.hardening.guard_ring_width
+    for left, right in zip(islands, islands[1:]):
+        lane(canvas, REP_BRIDGE, snap(left.ring_outer.right - width / 2), snap(right.ring_outer.left + width / 2))
+    return islands, rep_x, pair
+
+
+def draw_mirror(canvas, devices):
+    """Draw the output mirror in two rows below the replica copies; return both devices."""
+    rules = canvas.rules
+    row = rules.row
+    sd = source_drain_length(rules)
+    low = devices["XM15"]
+    high = devices["XM16"]
+    reach = snap(1.75)
+    lower = draw_mos(canvas, "XM15", "nmos", MIRROR_LEFT, MIRROR_LOW, low.width, low.length, pad="top",
+                     pad_span=(snap(MIRROR_LEFT + sd + 0.25), snap(MIRROR_LEFT + sd + reach)))
+    left = snap(MIRROR_LEFT + MIRROR_SHIFT)
+    upper = draw_mos(canvas, "XM16", "nmos", left, MIRROR_HIGH, high.width, high.length, pad="bottom",
+                     pad_span=(snap(left + sd + 0.25), snap(left + sd + reach)))
+
+    # Join the two gates' contacts and the diode's drain, all MA
+    canvas.rect("Metal1", upper.gate_pad.left, lower.gate_pad.bottom, lower.gate_pad.right, upper.gate_pad.top)
+    canvas.rect("Metal1", lower.left.left, lower.left.top - 0.01, lower.gate_pad.left + 0.01, lower.gate_pad.top)
+
+    # Sources down to the ring
+    for column in (lower.right, upper.right):
+        canvas.rect("Metal1", column.left, row.ring_width - 0.01, column.right, column.top)
+
+    # VBP drain up to its track
+    column = upper.left
+    canvas.rect("Metal1", column.left, column.top - 0.01, column.right, row.vbp_track_y + 0.15)
+    canvas.via1(snap(column.centre_x), row.vbp_track_y)
+    return lower, upper
+
+
+def draw_small(canvas, devices, left):
+    """Draw the VBN diode and the VPC sink in the mirror's lower row; return the VPC drain column."""
+    rules = canvas.rules
+    row = rules.row
+    chain = draw_chain(canvas, devices, ("XM3", "XM4"), "nmos", left, MIRROR_LOW, "top")
+
+    # Diode: XM3's drain to its gate
+    column = chain["XM3"].left
+    canvas.rect("Metal1", column.left, column.top - 0.01, chain["XM3"].gate_pad.left + 0.01,
+                chain["XM3"].gate_pad.top)
+
+    # Shared source to the ring
+    shared = chain["XM3"].right
+    canvas.rect("Metal1", shared.left, row.ring_width - 0.01, shared.right, shared.bottom + 0.01)
+
+    # Both gates up to VBN, between the replica's copies
+    for name in ("XM3", "XM4"):
+        pad = chain[name].gate_pad
+        x = snap(pad.centre_x)
+        vertical(canvas, "Metal1", x, pad.bottom, row.vbn_track_y + 0.15)
+        canvas.via1(x, row.vbn_track_y)
+    return chain["XM4"].right
+
+
+# Amplifier zone
+
+def draw_amplifier(canvas, devices, left):
+    """Draw the input pair above the tracks and the tail with the folding sources' sink below them.
+
+    The pair's drains FA and FB are at its ends and T in its middle; the
+    lower row is VPF, VSS and T. Return both rows.
+    """
+    rules = canvas.rules
+    row = rules.row
+    pair_width = devices["XM9"].width
+    pair = draw_chain(canvas, devices, ("XM9", "XM10"), "nmos", left, snap(PAIR_TOP - pair_width), "bottom")
+    lower = draw_chain(canvas, devices, ("XM6", "XM8"), "nmos", left, TAIL_BOTTOM, "top")
+
+    # Shared source to the ring
+    shared = lower["XM6"].right
+    canvas.rect("Metal1", shared.left, row.ring_width - 0.01, shared.right, shared.bottom + 0.01)
+
+    # Both gates up to VBN, a quarter along each
+    for name in ("XM6", "XM8"):
+        pad = lower[name].gate_pad
+        x = snap(pad.left + (pad.right - pad.left) / 4)
+        vertical(canvas, "Metal1", x, pad.bottom, row.vbn_track_y + 0.15)
+        canvas.via1(x, row.vbn_track_y)
+
+    # Tail node from XM8's drain to the pair's shared source, between the pads
+    column = lower["XM8"].right
+    canvas.rect("Metal1", column.left, column.top - 0.01, column.right, T_LANE + 0.15)
+    middle = pair["XM9"].right
+    x = snap(middle.centre_x)
+    lane(canvas, T_LANE, snap(column.centre_x), x)
+    vertical(canvas, "Metal1", x, T_LANE - 0.15, middle.bottom + 0.01)
+    return pair, lower
+
+
+# VDD island
+
+def draw_vdd_island(canvas, devices, left):
+    """Draw the PMOS whose bulk is VDD in two rows inside one island across the tracks; return them."""
     rules = canvas.rules
     row = rules.row
     frame = rules.hardening.guard_ring_width + rules("NW.e")
-    implant_side = rules("pSD.c") + rules("pSD.d1")
-    inner_left = row.island_inset + frame
-    inner_bottom = row.island_inset + frame
-    top = snap(inner_bottom + rules("pSD.i") + rules("pSD.d1") + devices["XM1"].width)
+    well_bottom = row.island_inset
+    well_top = row.band_top
+    inner_left = snap(left + frame)
+    inner_bottom = snap(well_bottom + frame)
+    inner_top = snap(well_top - frame)
+    start = snap(inner_left + rules("pSD.c") + rules("pSD.d1"))
 
-    # Devices, their actives' tops aligned
-    left = snap(inner_left + implant_side)
-    pmos = {}
-    for names in VDD_CHAINS:
-        pmos.update(draw_chain(canvas, devices, names, "pmos", left, top, "top"))
-        left = snap(right_end(pmos) + PMOS_GAP)
+    # Lower row: the folding sources between the cascodes, their gate contacts near the shared source
+    fold = devices["XM11"].length
+    spans = {"XM11": (snap(fold - 1.53), snap(fold - 0.25)), "XM12": (0.25, 1.53)}
+    lower = draw_chain(canvas, devices, ("XM13", "XM11", "XM12", "XM14"), "pmos", start,
+                       snap(inner_bottom + ISLAND_IMPLANT), "top", spans)
 
-    # Cover the gaps between the implants, which pSD.b forbids
-    implants = [device.implant for device in pmos.values()]
-    canvas.rect("pSD", min(box.left for box in implants), min(box.bottom for box in implants),
-                max(box.right for box in implants), max(box.top for box in implants))
+    # Upper row: the reference mirror, the folding sources' diode and the cascode gates' diode
+    top = snap(inner_top - ISLAND_IMPLANT)
+    upper = {}
+    x = start
+    for names, spans in ((("XM1", "XM2"), None),
+                         (("XM7",), {"XM7": (snap(devices["XM7"].length - 9.5), snap(devices["XM7"].length - 0.25))}),
+                         (("XM5",), {"XM5": (snap(devices["XM5"].length - 2.5), snap(devices["XM5"].length - 0.25))})):
+        width = devices[names[0]].width
+        upper.update(draw_chain(canvas, devices, names, "pmos", x, snap(top - width), "bottom", spans))
+        x = snap(max(device.active.right for device in upper.values()) + 0.60)
 
-    # Island, M1.e above the gate pads
-    pad_top = max(device.gate_pad.top for device in pmos.values())
-    inner = Box(inner_left, inner_bottom, snap(right_end(pmos) + implant_side),
-                snap(pad_top + rules("M1.e")))
-    island = draw_island(canvas, inner)
+    # Implant over the gaps between the chains, which pSD.b forbids
+    for group in (lower, upper):
+        implants = [device.implant for device in group.values()]
+        canvas.rect("pSD", min(box.left for box in implants), min(box.bottom for box in implants),
+                    max(box.right for box in implants), max(box.top for box in implants))
 
-    # Gate buses of IREF and VPC, with the diodes XM1 and XM5
-    join_pads(canvas, pmos, ("XM1", "XM2", "XM10", "XM9"), [pmos["XM1"].left], "top")
-    join_pads(canvas, pmos, ("XM11", "XM12", "XM5"), [pmos["XM5"].right], "top")
+    # Island around both rows
+    right = snap(max(device.active.right for device in (*lower.values(), *upper.values()))
+                 + rules("pSD.c") + rules("pSD.d1"))
+    island = draw_island(canvas, Box(inner_left, inner_bottom, right, inner_top))
 
-    # Sources down to the ring
-    for column in (pmos["XM1"].right, pmos["XM10"].right, pmos["XM5"].left):
-        canvas.rect("Metal1", column.left, inner.bottom - 0.01, column.right, column.bottom + 0.01)
-
-    # Join the two FB diffusions below the devices
-    fb_lane = snap(inner.bottom + 0.15)
-    first, second = pmos["XM10"].left, pmos["XM12"].left
-    for column in (first, second):
-        canvas.via1(column.centre_x, column.centre_y)
-        vertical(canvas, "Metal2", column.centre_x, fb_lane, column.centre_y, width=0.20)
-    canvas.rect("Metal2", first.centre_x - 0.10, fb_lane - 0.10, second.centre_x + 0.10, fb_lane + 0.10)
-    return pmos, island
+    # Ring up to the VDD rail in Metal2, over the top ring
+    ring = island.ring_outer
+    ring_y = snap(ring.top - rules.hardening.guard_ring_width / 2)
+    step = (ring.right - ring.left - 2.0) / (VDD_STRAPS - 1)
+    for number in range(VDD_STRAPS):
+        x = snap(ring.left + 1.0 + number * step)
+        canvas.via1(x, ring_y)
+        canvas.rect("Metal2", x - 0.10, ring_y, x + 0.10, row.vdd_via_y)
+        canvas.via1(x, row.vdd_via_y)
+    return lower, upper, island
 
 
-def draw_capacitor(canvas, device, well_left, well_bottom):
-    """Draw the VBP capacitor in its own island, its source, drain and ring joined; return both."""
+# Capacitor
+
+def draw_capacitor(canvas, device, well_left):
+    """Draw the VBP capacitor in its own island across the tracks; return the device and the island."""
     rules = canvas.rules
+    row = rules.row
     frame = rules.hardening.guard_ring_width + rules("NW.e")
     width, height = load_island_size(rules, device.width, device.length)
-    inner = Box(well_left + frame, well_bottom + frame, well_left + width - frame,
-                well_bottom + height - frame)
+    inner = Box(well_left + frame, row.island_inset + frame, well_left + width - frame,
+                row.island_inset + height - frame)
     island = draw_island(canvas, inner)
 
-    # Device, its gate pad below, where the island has room for M1.e
+    # Device, its gate contacts above
     left = snap(inner.left + rules("pSD.c") + rules("pSD.d1"))
-    bottom = snap(inner.top - rules("pSD.i") - rules("pSD.d1") - device.width)
+    bottom = snap(inner.bottom + rules("pSD.i") + rules("pSD.d1"))
     gate_left = left + source_drain_length(rules)
     capacitor = draw_mos(canvas, device.name, "pmos", left, bottom, device.width, device.length,
-                         pad="bottom", pad_span=(gate_left + 0.30, gate_left + device.length - 0.30))
+                         pad="top", pad_span=(gate_left + 0.30, gate_left + device.length - 0.30))
 
     # Source and drain to the ring
     canvas.rect("Metal1", inner.left - 0.01, capacitor.left.bottom, capacitor.left.right, capacitor.left.top)
@@ -205,148 +382,114 @@ def build():
     row = rules.row
     devices = read_devices(NAME)
     cell, _, _, _ = draw_row_frame(canvas, SITES)
-    offset = contact_offset(rules)
-    landing = snap(rules("V1.a") / 2 + rules("V1.c1"))
+    width = rules.hardening.guard_ring_width
 
-    # Keep the NMOS gates pSD.j1 from the ring's pSD
-    implant_edge = rules("pSD.c1") + rules("pSD.j")
-    nmos_top = snap(row.top_ring_bottom - implant_edge)
-    nmos_right = snap(cell.right - row.ring_width - implant_edge)
+    # Replica zone
+    islands, rep_x, last_pair = draw_replica(canvas, devices)
+    mirror_low, mirror_high = draw_mirror(canvas, devices)
+    vpc_column = draw_small(canvas, devices, snap(mirror_high.active.right + SMALL_GAP))
 
-    # VDD island below the tracks
-    pmos, vdd_island = draw_vdd_island(canvas, devices)
-    hop_y = grid_snap(vdd_island.ring_outer.top + rules("M1.e") + landing)
+    # Amplifier zone, right of the last copy's REP column
+    pair, lower = draw_amplifier(canvas, devices, snap(last_pair.right.right + PAIR_GAP))
+    fa, fb = pair["XM9"].left, pair["XM10"].right
 
-    # Cross the ring in Metal2 to the hops above it
-    exits = {"IREF": pmos["XM1"].left, "FB": pmos["XM10"].left, "FA": pmos["XM9"].right,
-             "MA": pmos["XM11"].right, "VBP": pmos["XM12"].right, "VPC": pmos["XM5"].right}
-    for net, column in exits.items():
-        if net != "FB":
-            canvas.via1(column.centre_x, column.centre_y)
-        vertical(canvas, "Metal2", column.centre_x, column.centre_y, hop_y, width=0.20)
-        canvas.via1(column.centre_x, hop_y)
-    hops = {net: column.centre_x for net, column in exits.items()}
+    # REP up to the pair's gate from below, clear of FA, and the last island's ring to it in Metal2
+    rep_column = last_pair.right
+    pad = pair["XM9"].gate_pad
+    joint_top = snap(pad.bottom + 0.01)
+    joint_bottom = snap(joint_top - 0.32)
+    canvas.rect("Metal1", rep_column.left, rep_column.top - 0.01, rep_column.right, REP_BRIDGE + 0.15)
+    canvas.rect("Metal1", rep_column.left, joint_bottom, pad.left + 0.30, joint_top)
+    lane(canvas, REP_BRIDGE, snap(islands[-1].ring_outer.right - width / 2), rep_x)
 
-    # VBN diode's drain straight up to the VBN track
-    column = pmos["XM2"].right
-    canvas.via1(column.centre_x, column.centre_y)
-    vertical(canvas, "Metal2", column.centre_x, column.centre_y, row.vbn_track_y, width=0.20)
+    # VSWREF down from XM10's gate to its pin, three quarters along it
+    pad = pair["XM10"].gate_pad
+    x = nearest_track(rules, pad.left + 3 * (pad.right - pad.left) / 4)
+    vertical(canvas, "Metal1", x, PIN_TOP - 0.01, pad.top)
+    pin_pad(canvas, "VSWREF", x, snap(PIN_TOP - 0.60))
 
-    # VBP capacitor beside the VDD island
-    capacitor_device = devices["XM18"]
-    island_width, _ = load_island_size(rules, capacitor_device.width, capacitor_device.length)
-    capacitor_left = snap(vdd_island.well.right + row.island_spacing + 0.05)
-    if capacitor_left + island_width > cell.right - row.island_inset:
+    # VDD island
+    island_left = snap(max(pair["XM10"].active.right, lower["XM8"].active.right) + rules("NW.d"))
+    upper_rows = draw_vdd_island(canvas, devices, island_left)
+    low_row, high_row, vdd_island = upper_rows
+    inner = vdd_island.ring_inner
+
+    # Sources to the ring
+    canvas.rect("Metal1", low_row["XM11"].right.left, inner.bottom - 0.01, low_row["XM11"].right.right,
+                low_row["XM11"].right.top)
+    for column in (high_row["XM1"].right, high_row["XM7"].right, high_row["XM5"].right):
+        canvas.rect("Metal1", column.left, column.bottom, column.right, inner.top + 0.01)
+
+    # FA and FB from the pair's drains to the folding nodes, in Metal2 above the tracks
+    for net, column, y in (("FA", low_row["XM13"].right, FA_LANE), ("FB", low_row["XM12"].right, FB_LANE)):
+        x = snap(column.centre_x)
+        vertical(canvas, "Metal1", x, column.top - 0.01, y + 0.15)
+        lane(canvas, y, snap((fa if net == "FA" else fb).centre_x), x)
+
+    # VBP from XM14 to its track
+    column = low_row["XM14"].right
+    canvas.rect("Metal1", column.left, column.top - 0.01, column.right, row.vbp_track_y + 0.15)
+    canvas.via1(snap(column.centre_x), row.vbp_track_y)
+
+    # VPC: XM5's diode, the cascodes' gates and XM4's drain
+    diode = high_row["XM5"]
+    canvas.rect("Metal1", diode.left.left, diode.gate_pad.bottom, diode.left.right, diode.left.top)
+    canvas.rect("Metal1", diode.left.left, diode.gate_pad.bottom, diode.gate_pad.left + 0.01, diode.gate_pad.top)
+    right_gate = low_row["XM14"].gate_pad
+    vpc_x = snap(right_gate.centre_x)
+    vertical(canvas, "Metal1", vpc_x, right_gate.bottom, diode.gate_pad.top)
+    left_gate = low_row["XM13"].gate_pad
+    left_x = snap(left_gate.centre_x)
+    vertical(canvas, "Metal1", left_x, left_gate.bottom, VPC_LANE + 0.15)
+    lane(canvas, VPC_LANE, left_x, vpc_x)
+    vpc_start = (snap(vpc_column.centre_x), snap(vpc_column.centre_y))
+    trunk(canvas, [vpc_start, (vpc_start[0], VPC_TRUNK), (left_x, VPC_TRUNK), (left_x, VPC_LANE)])
+
+    # VPF: XM7's diode, the folding sources' gates and XM6's drain
+    diode = high_row["XM7"]
+    canvas.rect("Metal1", diode.left.left, diode.gate_pad.bottom, diode.left.right, diode.left.top)
+    canvas.rect("Metal1", diode.left.left, diode.gate_pad.bottom, diode.gate_pad.left + 0.01, diode.gate_pad.top)
+    vpf_xs = []
+    for name in ("XM11", "XM12"):
+        gate = low_row[name].gate_pad
+        x = snap(gate.centre_x)
+        vertical(canvas, "Metal1", x, gate.bottom, diode.gate_pad.top)
+        vpf_xs.append(x)
+    column = lower["XM6"].left
+    vpf_start = (snap(column.centre_x), snap(column.bottom + 0.15))
+    trunk(canvas, [vpf_start, (vpf_start[0], VPF_TRUNK), (vpf_xs[0], VPF_TRUNK), (vpf_xs[0], VPF_CONTACT)])
+
+    # MA from the mirror to the lower row's left drain, in Metal3 over the band
+    ma_start = (snap((mirror_high.gate_pad.left + mirror_low.gate_pad.right) / 2),
+                snap((mirror_low.gate_pad.bottom + mirror_high.gate_pad.top) / 2))
+    column = low_row["XM13"].left
+    ma_end = (snap(column.centre_x), snap(column.bottom + 0.12))
+    trunk(canvas, [ma_start, (ma_start[0], MA_TRUNK), (ma_end[0], MA_TRUNK), ma_end])
+
+    # IREF: XM1's diode, both mirror gates, and its pin below the tracks
+    mirror = (high_row["XM1"], high_row["XM2"])
+    bus_top = snap(min(device.active.bottom for device in mirror) - rules("M1.b"))
+    canvas.rect("Metal1", mirror[0].left.left, mirror[0].gate_pad.bottom, mirror[1].gate_pad.right, bus_top)
+    canvas.rect("Metal1", mirror[0].left.left, mirror[0].gate_pad.bottom, mirror[0].left.right,
+                mirror[0].left.top)
+    x = nearest_track(rules, mirror[0].gate_pad.centre_x)
+    vertical(canvas, "Metal1", x, PIN_TOP - 0.01, mirror[0].gate_pad.bottom + 0.01)
+    pin_pad(canvas, "IREF", x, snap(PIN_TOP - 0.60))
+
+    # VBN from XM2's drain down to its track
+    column = high_row["XM2"].right
+    canvas.rect("Metal1", column.left, row.vbn_track_y - 0.15, column.right, column.top)
+    canvas.via1(snap(column.centre_x), row.vbn_track_y)
+
+    # Capacitor, VBP in its ring, its gate up to VDD in Metal2
+    capacitor_left = snap(vdd_island.well.right + row.island_spacing)
+    capacitor, capacitor_island = draw_capacitor(canvas, devices["XM29"], capacitor_left)
+    if capacitor_island.well.right + row.island_inset > cell.right:
         raise ValueError(f"{NAME}: the capacitor's island does not fit {SITES} sites")
-    capacitor, capacitor_island = draw_capacitor(canvas, capacitor_device, capacitor_left, row.island_inset)
-
-    # Capacitor's gate to the VDD island's ring in Metal2
-    gate_y = capacitor.gate_pad.centre_y
-    ring_x = snap((vdd_island.ring_inner.right + vdd_island.ring_outer.right) / 2)
-    gate_x = snap(capacitor.gate_pad.left + 0.20)
-    lane(canvas, gate_y, ring_x, gate_x)
-
-    # Replica load in the band
-    replica = devices["XM15"]
-    _, replica_height = load_island_size(rules, replica.width, replica.length)
-    load = draw_load(canvas, "XM15", row.island_inset, snap(row.band_top - replica_height),
-                     row.vdd_via_y, row.vbp_track_y + row.track_width / 2, replica.width, replica.length)
-
-    # Pair with XM7's drain straight above the FA hop, the halves pair_spacing apart
-    fa_right = snap(hops["FA"] + offset)
-    xm7_left = snap(fa_right - chain_width(rules, devices, ("XM7",)))
-    xm8_left = snap(xm7_left - rules.hardening.pair_spacing - chain_width(rules, devices, ("XM8",)))
-    nmos = draw_chain(canvas, devices, ("XM8",), "nmos", xm8_left, nmos_top, "bottom")
-    nmos.update(draw_chain(canvas, devices, ("XM7",), "nmos", xm7_left, nmos_top, "bottom"))
-
-    # Replica branch between the load's island and the pair
-    replica_left = snap(load.island.well.right + rules("NW.d") + 0.08)
-    if replica_left + chain_width(rules, devices, REPLICA_CHAIN) + rules("Act.b") > xm8_left:
-        raise ValueError(f"{NAME}: the replica branch does not fit beside the pair")
-    nmos.update(draw_chain(canvas, devices, REPLICA_CHAIN, "nmos", replica_left, nmos_top, "bottom"))
-
-    # Tail, VBN mirror and output mirror right of the pair
-    left = snap(right_end(nmos) + NMOS_GAP)
-    for names in RIGHT_CHAINS:
-        nmos.update(draw_chain(canvas, devices, names, "nmos", left, nmos_top, "bottom"))
-        left = snap(right_end(nmos) + NMOS_GAP)
-    if right_end(nmos) > nmos_right:
-        raise ValueError(f"{NAME}: the NMOS row does not fit {SITES} sites")
-
-    # Sources up to the ring
-    for column in (nmos["XM17"].right, nmos["XM6"].right, nmos["XM3"].right, nmos["XM13"].right):
-        canvas.rect("Metal1", column.left, column.top - 0.01, column.right, row.top_ring_bottom + 0.01)
-
-    # Gate buses of VBN and MA, with the diodes XM3 and XM13
-    vbn_bus = join_pads(canvas, nmos, ("XM3", "XM4"), [nmos["XM3"].left], "bottom")
-    join_pads(canvas, nmos, ("XM13", "XM14"), [nmos["XM13"].left], "bottom")
-
-    # FA straight up, the other amplifier nets across a lane
-    vertical(canvas, "Metal1", hops["FA"], hop_y, nmos["XM7"].right.bottom + 0.01)
-    jog(canvas, hops["FB"], hop_y, LOW_LANE, nmos["XM8"].left.centre_x, nmos["XM8"].left.bottom + 0.01)
-    jog(canvas, hops["VPC"], hop_y, LOW_LANE, nmos["XM4"].right.centre_x, nmos["XM4"].right.bottom + 0.01)
-    jog(canvas, hops["MA"], hop_y, HIGH_LANE, nmos["XM13"].left.centre_x, nmos["XM13"].left.bottom + 0.01)
-
-    # VBP from XM12 to its track
-    vertical(canvas, "Metal1", hops["VBP"], hop_y, row.vbp_track_y)
-    canvas.via1(hops["VBP"], row.vbp_track_y)
-
-    # VBP from XM14 down to its track and the capacitor's ring
-    column = nmos["XM14"].right
-    vertical(canvas, "Metal1", column.centre_x, capacitor_island.ring_outer.top - 0.01, column.bottom + 0.01)
-    canvas.via1(column.centre_x, row.vbp_track_y)
-
-    # Replica gate on VDD, up to the rail and down to the VDD island's ring
-    pad = nmos["XM16"].gate_pad
-    strap_x = snap(pad.centre_x)
-    canvas.via1(strap_x, pad.centre_y)
-    vertical(canvas, "Metal2", strap_x, pad.centre_y, row.vdd_via_y, width=0.20)
-    canvas.via1(strap_x, row.vdd_via_y)
-    vertical(canvas, "Metal1", strap_x, vdd_island.ring_outer.top - 0.01, pad.bottom + 0.01)
-
-    # VBN gates down to the VBN track, clear of the hops and of each other
-    taken = [strap_x] + list(hops.values()) + [nmos["XM8"].left.centre_x, nmos["XM4"].right.centre_x,
-                                               nmos["XM13"].left.centre_x]
-    for pad in (nmos["XM17"].gate_pad, nmos["XM6"].gate_pad, vbn_bus):
-        x = free_x(pad, taken)
-        taken.append(x)
-        vertical(canvas, "Metal1", x, row.vbn_track_y, pad.bottom + 0.01)
-        canvas.via1(x, row.vbn_track_y)
-
-    # Tail node across the pair's gap and to XM6
-    first, second = nmos["XM8"].right, nmos["XM7"].left
-    plate = canvas.rect("Metal1", first.left, first.bottom, second.right, first.top)
-    column = nmos["XM6"].left
-    lane(canvas, column.centre_y, snap(plate.centre_x), column.centre_x)
-
-    # Replica drain to the load's ring, which carries the label REP for the island script
-    ring = load.island.ring_outer
-    ring_x = snap(ring.right - rules.hardening.guard_ring_width / 2)
-    column = nmos["XM16"].left
-    joint = canvas.rect("Metal1", ring_x, column.bottom - 0.50, column.right, column.bottom + 0.01)
-    canvas.label("Metal1.text", "REP", joint.centre_x, joint.centre_y)
-
-    # Pair's gate on REP to the load's ring
-    pad = nmos["XM7"].gate_pad
-    lane(canvas, pad.centre_y, ring_x, snap(pad.centre_x))
-
-    # IREF pin on the IREF hop
-    pitch = rules.kit.pitch("Metal2")
-    half = snap(max(rules("M1.a"), 0.32) / 2)
-    x = track_x(rules, int(round(hops["IREF"] / pitch - 0.5)))
-    pad = Box(x - half, hop_y - landing, x + half, 5.50)
-    canvas.box("Metal1", pad)
-    canvas.pin("Metal1", "IREF", pad)
-
-    # VSWREF pin below XM8's gate
-    gate = nmos["XM8"].gate_pad
-    numbers = range(int(gate.left / pitch), int(gate.right / pitch) + 1)
-    choices = [track_x(rules, number) for number in numbers
-               if gate.left + 0.13 <= track_x(rules, number) <= gate.right - 0.13]
-    x = min((x for x in choices if all(abs(x - other) >= VERTICAL_PITCH for other in taken)),
-            key=lambda x: abs(x - gate.centre_x))
-    vertical(canvas, "Metal1", x, 5.50, gate.bottom + 0.01)
-    pad = Box(x - half, 4.90, x + half, 5.50)
-    canvas.box("Metal1", pad)
-    canvas.pin("Metal1", "VSWREF", pad)
+    ring = capacitor_island.ring_outer
+    canvas.via1(snap(ring.left + width / 2), row.vbp_track_y)
+    gate_x = snap(capacitor.gate_pad.centre_x)
+    canvas.via1(gate_x, capacitor.gate_pad.centre_y)
+    canvas.rect("Metal2", gate_x - 0.10, capacitor.gate_pad.centre_y, gate_x + 0.10, row.vdd_via_y)
+    canvas.via1(gate_x, row.vdd_via_y)
     return canvas

@@ -43,6 +43,10 @@ The sign-off's routed check compares each cell in that GDS with the cell as draw
 
 `make rulecheck` checks the guard rings and the pair spacing of every drawn cell on its GDS. `make hardening` runs the upset study. It strikes every node of BUF, AND2, XOR2, DLAT, the bias block and the kit's `sg13g2_dfrbp_1` with charge pulses of both polarities at -40 and 125 C, and writes `doc/hardening.rst`. It runs one ngspice per worker, as many workers as there are cores. After a change to a cell or to the bias block, run it and commit the new table, since `make hardening-check` reruns `rampart_buf_1` at 125 C and compares it with the committed one.
 
+## Mismatch
+
+`make mismatch` runs the mismatch study of `python -m rampart.mismatch` on the extracted cells. It draws 30 samples of BUF in the bias fixture from the kit's mismatch models at tt and -40, 27 and 125 C, with mismatch in every device and in each group of devices alone, and measures each device's sensitivity. It also runs the loop bench on 30 samples at tt and ff, -40 C. It writes its tables into `doc/spec.rst` and every sample into `build/mismatch/study.json`. After a change to BUF or to the bias block, run it and commit the new tables.
+
 ## Sign-off
 
 The project needs the `signoff` command, which the `chip` machine provides. It judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that the library is not signed off yet.
@@ -57,6 +61,7 @@ The project needs the `signoff` command, which the `chip` machine provides. It j
 | `rampart/gds.py` | reads one cell's GDS for the island script, the LEF writer and the rule check |
 | `rampart/hardening/rulecheck.py` | the hardening rule check of the guard rings and the pair spacing, on each cell's GDS |
 | `rampart/hardening/upset.py` | the upset study, which writes the critical charge of every node to `doc/hardening.rst` (`make hardening`) |
+| `rampart/mismatch.py` | the mismatch study, which writes the spread of BUF's swing and each device's share to `doc/spec.rst` (`make mismatch`) |
 | `rampart/lef.py` | writes `lef/rampart.lef` and `lef/rampart_site.lef` |
 | `rampart/block.py` | writes the routed block's netlist from the cell list |
 | `flow/` | the OpenROAD flow of the routed block and its settings |
