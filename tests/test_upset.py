@@ -7,6 +7,7 @@ import pytest
 from support import ROOT
 
 from rampart.characterise import measure
+from rampart.characterise.session import SessionError
 from rampart.hardening import upset
 from rampart.hardening import rulecheck
 from rampart.hardening.rulecheck import Device
@@ -58,16 +59,33 @@ def test_search_closes_on_each_threshold():
 
 
 def test_search_reports_no_upset_as_none():
-    charges, runs = upset.search(thresholds([None, 60e-15])[0], 2)
+    charges, runs = upset.search(thresholds([None, upset.GRID[-1] * 1.2])[0], 2)
     print(f"search: {charges} after {runs} runs")
     assert charges == [None, None]
     assert runs == len(upset.GRID)
 
 
 def test_search_at_the_grid_end():
-    charges, _ = upset.search(thresholds([50e-15, 50.1e-15])[0], 2)
-    print(f"search: a threshold at 50 fC gives {charges[0]}, one just past it {charges[1]}")
-    assert charges[0] == pytest.approx(50e-15) and charges[1] is None
+    end = upset.GRID[-1]
+    charges, _ = upset.search(thresholds([end, end * 1.002])[0], 2)
+    print(f"search: a threshold at the grid's end, {end * 1e15:g} fC, gives {charges[0]}, one just past it "
+          f"{charges[1]}")
+    assert charges[0] == pytest.approx(end) and charges[1] is None
+
+
+def test_the_bias_nodes_take_the_grid_to_100_fc():
+    """VBP and ma must show at least 50 fC, so their grid reaches past it, and other nodes stop at 50 fC."""
+    bias = upset.grid_of(upset.bench.BIAS_CELL, "VBP")
+    mirror = upset.grid_of(upset.bench.BIAS_CELL, "ma")
+    cascode = upset.grid_of(upset.bench.BIAS_CELL, "vpc")
+    cell = upset.grid_of(BUFFER, "Y")
+    print(f"grids: VBP to {bias[-1] * 1e15:g} fC, ma to {mirror[-1] * 1e15:g} fC, vpc to "
+          f"{cascode[-1] * 1e15:g} fC, a cell's output to {cell[-1] * 1e15:g} fC")
+    assert bias[-1] == mirror[-1] == pytest.approx(100e-15)
+    assert cascode[-1] == cell[-1] == pytest.approx(50e-15)
+    charges, _ = upset.search(thresholds([70e-15, None])[0], 2, bias)
+    print(f"search on the bias block's grid: a threshold at 70 fC gives {charges}")
+    assert 70e-15 <= charges[0] <= 70e-15 * 1.02 and charges[1] is None
 
 
 def test_search_upset_at_the_first_point():
@@ -139,7 +157,7 @@ def test_compare_within_and_past_the_tolerance():
 def test_compare_none_against_a_charge_both_ways():
     committed = upset.read_table(table_text([
         [BUFFER, "Y", "15.80", "4.860", "not run", "not run", "5", "A=0, positive"],
-        [BUFFER, "t", "0.97", "4.860", "not run", "not run", upset.NONE, "no copy"]]))
+        [BUFFER, "t", "0.97", "4.860", "not run", "not run", upset.none_text(BUFFER, "t"), "no copy"]]))
     differences = upset.compare({(BUFFER, "Y", HOT): [("A=0, positive", None)],
                                  (BUFFER, "t", HOT): [("A=0, positive", 5e-15)]}, committed)
     print(f"compare: {differences}")
@@ -274,3 +292,20 @@ def test_longer_time_constants_leave_the_charge(buffer_runs):
     fast, slow = upset.least(copies["first"])[0], upset.least(copies["slow"])[0]
     print(f"upset: Y of BUF {fast * 1e15:.3f} fC, with ten times the time constants {slow * 1e15:.3f} fC")
     assert slow == pytest.approx(fast, rel=0.05)
+
+
+def failing_study(task):
+    """Stand in for the study of one node: the node t fails as ngspice does on a step too small."""
+    cell, node, corner = task[:3]
+    if node == "t":
+        raise SessionError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+    return cell, node, corner, [("A=0, positive", 5e-15)], 10, 0.0
+
+
+def test_a_failed_node_fails_the_study(monkeypatch):
+    monkeypatch.setattr(upset, "study", failing_study)
+    tasks = [(BUFFER, node, "typ_1p20V_125C", "out", upset.TIME_RISE, upset.TIME_FALL) for node in ("Y", "t", "Y_N")]
+    print(f"running {len(tasks)} nodes, of which t fails")
+    with pytest.raises(upset.UpsetError, match="rampart_buf_1 t at typ_1p20V_125C: .*Timestep too small") as error:
+        upset.run_all(tasks, 2)
+    print(f"failed: {error.value}")

@@ -51,8 +51,14 @@ TIME_RISE = 10e-12
 TIME_FALL = 100e-12
 PULSE_POINTS = 40
 
-# Charge grid in C, and bisection steps between its last safe and first upsetting point
+# Charge grid in C, and bisection steps between its last safe and first upsetting point.
+# The row's bias nodes and the output mirror's gate must hold 50 fC, so their grid goes on
+# to 100 fC. A strike of 100 fC on a node of a few fF, such as a cell's output or the
+# cascode gate vpc, stops ngspice with "timestep too small", so every other node keeps the
+# grid to 50 fC.
 GRID = tuple(value * 1e-15 for value in (0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50))
+BIAS_GRID = GRID + (100e-15,)
+BIAS_NODES = ("VBP", "VBN", "ma")
 BISECTION_STEPS = 6
 
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-14 itl4=200"
@@ -387,6 +393,11 @@ def upset(waves, pairs, holds, strike_at, what):
     return found
 
 
+def grid_of(cell, node):
+    """Return the charge grid of a node."""
+    return BIAS_GRID if cell == bench.BIAS_CELL and node in BIAS_NODES else GRID
+
+
 def search(strike, count, grid=GRID, bisections=BISECTION_STEPS):
     """Return each copy's critical charge in C, or None where no charge of the grid upsets it, and the runs.
 
@@ -439,7 +450,7 @@ def study(task):
         spice.run(["set wr_singlescale", "set wr_vecnames", f"save {' '.join(run.probes())}"])
         count = iter(range(1, 10 ** 6))
         charges, runs = search(lambda charges: run.strike(spice, folder, charges, f"strike{next(count)}",
-                                                          rise, fall), len(run.copies))
+                                                          rise, fall), len(run.copies), grid_of(cell, node))
     finally:
         spice.close()
     return cell, node, corner.name, [(copy.label, charge) for copy, charge in zip(run.copies, charges)], runs, \
@@ -527,11 +538,20 @@ def least(copies):
 
 
 def run_all(tasks, jobs):
-    """Run the tasks on a pool of jobs workers, reporting each as it ends; return their results in order."""
+    """Run the tasks on a pool of jobs workers, reporting each as it ends; return their results in order.
+
+    The first task that fails cancels the tasks that have not started and
+    fails the study at once, rather than after the pool has run the rest.
+    """
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(study, task) for task in tasks]
+        futures = {pool.submit(study, task): task for task in tasks}
         for number, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            cell, node, corner, copies, runs, seconds = future.result()
+            try:
+                cell, node, corner, copies, runs, seconds = future.result()
+            except Exception as error:
+                pool.shutdown(wait=False, cancel_futures=True)
+                cell, node, corner = futures[future][:3]
+                raise UpsetError(f"{cell} {node} at {corner}: {error}") from error
             charge, label = least(copies)
             text = "no upset up to the grid's end" if charge is None else f"{charge * 1e15:.3g} fC ({label})"
             report(f"{number} of {len(tasks)}: {cell} {node} at {corner}: {text}, {runs} runs, {seconds:.0f} s")
@@ -541,14 +561,17 @@ def run_all(tasks, jobs):
 # Document
 
 TITLE = "Hardening"
-NONE = "none to 50"
 COLUMNS = ("Cell", "Node", "C (fF)", "Pair (um)", "-40 C (fC)", "Least at -40 C", "125 C (fC)", "Least at 125 C")
 KIT_COLUMNS = ("Node", "-40 C (fC)", "Least at -40 C", "125 C (fC)", "Least at 125 C")
 TOLERANCE = 0.03
 
 
-def charge_text(charge):
-    return NONE if charge is None else f"{charge * 1e15:.3g}"
+def none_text(cell, node):
+    return f"none to {grid_of(cell, node)[-1] * 1e15:g}"
+
+
+def charge_text(charge, cell, node):
+    return none_text(cell, node) if charge is None else f"{charge * 1e15:.3g}"
 
 
 def simple_table(columns, rows):
@@ -576,7 +599,7 @@ def node_rows(cells, results, subcircuits, spacings, kit=False):
                 if (cell, node, corner) not in results:
                     row += ["not run", "not run"]
                 else:
-                    row += [charge_text(charge), label or "no copy"]
+                    row += [charge_text(charge, cell, node), label or "no copy"]
             rows.append(row)
     return rows
 
@@ -592,7 +615,7 @@ def weakest(results, cells):
 def weakest_text(results, cells, what):
     charge, key = weakest(results, cells)
     if charge is None:
-        return f"No strike up to 50 fC upset {what}."
+        return f"No strike of the grid upset {what}."
     cell, node, corner = key
     return f"The least critical charge of {what} is {charge * 1e15:.3g} fC, on ``{node}`` of ``{cell}`` at " \
         f"{corner_name(corner)}."
@@ -607,27 +630,22 @@ def bias_text(results):
     nodes = list(dict.fromkeys(node for (cell, node, _), copies in results.items()
                                if cell == bench.BIAS_CELL and least(copies)[0] is not None))
     if not nodes:
-        return ["No strike on a node of ``rampart_bias`` up to 50 fC upset the latches on its tracks."]
+        return ["No strike on a node of ``rampart_bias`` within its grid upset the latches on its tracks."]
     return [
         f"A strike on {list_text([f'``{node}``' for node in nodes])} of ``rampart_bias`` upset the latches on "
-        "its tracks at 50 fC or less, as the table above gives. "
+        "its tracks within their grids, as the table above gives. "
         + weakest_text(results, [bench.BIAS_CELL], "the bias block"),
         "",
         "These are the nodes that move a bias of the whole row. ``VBP`` is the amplifier's output and ``ma`` "
-        "the gate of XM14, which pulls ``VBP`` down, so that a strike that lowers ``VBP`` or lifts ``ma`` "
-        "strengthens every load on the row at once. ``fa`` reaches ``ma`` through XM11. ``VBN`` sets every "
+        "the gate of XM16, which pulls ``VBP`` down, so that a strike that lowers ``VBP`` or lifts ``ma`` "
+        "strengthens every load on the row at once. ``fa`` reaches ``ma`` through XM13. ``VBN`` sets every "
         "tail, and a strike that lowers it starves them. Either way each stage loses the swing that holds a latch.",
         "",
-        "To first order the charge that a node takes grows with the capacitance on the bias that it moves. "
-        "The study's tracks carry the bias block and two latches only, and a full row adds the gates of all "
-        "its loads and tails, so a full row takes more charge than the table gives. To double the "
-        "critical charge of ``VBP`` and ``ma`` you would double the capacitance on ``VBP``, the largest part "
-        "of which is the compensation capacitor XM18 (2 by 9 um) with its island. That halves the loop's "
-        "bandwidth, and keeping its settle time would take twice the amplifier's transconductance, which in "
-        "weak inversion means twice its currents (XM6, XM9 and XM10) as well as twice XM18's area. A "
-        "capacitor on ``VBN`` costs its area and slows the start of ``VBN``, which the 10 nA reference "
-        "charges through XM3. None of these changes is simulated and the design is not changed, since a "
-        "change of the bias block goes through the design review first.",
+        "To first order the charge that ``VBP`` takes grows with its capacitance, since the latches hold "
+        "while ``VBP`` falls by less than about 0.2 V. The capacitor XM29 (6.6 by 16.4 um, in accumulation) "
+        "is sized for this, and the amplifier's tail of 10 nA brings ``VBP`` back within microseconds. The "
+        "study's tracks carry the bias block and two latches only, and a full row adds the gates of all its "
+        "loads and tails, so a full row takes more charge than the table gives.",
     ]
 
 
@@ -677,6 +695,7 @@ def document(results, subcircuits, spacings, cells, corner_names):
             ("Rise time constant", f"{TIME_RISE * 1e12:.0f} ps"),
             ("Fall time constant", f"{TIME_FALL * 1e12:.0f} ps"),
             ("Charge grid", ", ".join(f"{value * 1e15:g}" for value in GRID) + " fC"),
+            ("Charge grid of VBP, VBN and ma", ", ".join(f"{value * 1e15:g}" for value in BIAS_GRID) + " fC"),
             ("Bisection steps", f"{BISECTION_STEPS}, on a logarithmic scale"),
         ]),
         "",
@@ -684,7 +703,11 @@ def document(results, subcircuits, spacings, cells, corner_names):
         "latch that holds a value is upset when the value it stores at the end differs. Each copy of a cell",
         "holds one input state, or one stored value with the clock low, and takes one polarity. The grid",
         "brackets the onset of each copy, and the bisection moves the least charge that upsets it down",
-        "towards the greatest that does not. A node that no charge of the grid upset reads \"none to 50\".",
+        "towards the greatest that does not. A node that no charge of the grid upset reads \"none to\" the",
+        "grid's end. The row's bias nodes VBP and VBN and the output mirror's gate ma must hold 50 fC, so their",
+        "grid goes on to 100 fC. A strike of 100 fC on a node of a few femtofarads, such as a cell's output or",
+        "the cascode gate vpc, stops ngspice with \"timestep too small\", so every other node keeps the grid to",
+        "50 fC.",
         "",
         "A strike on the bias block is judged by two latches on its tracks, one holding each value.",
         "",
@@ -736,7 +759,7 @@ def read_table(text):
             if value == "not run":
                 continue
             try:
-                found[(cell, node, corner)] = None if value == NONE else float(value) * 1e-15
+                found[(cell, node, corner)] = None if value == none_text(cell, node) else float(value) * 1e-15
             except ValueError as error:
                 raise UpsetError(f"cannot read the charge {value!r} of {cell} {node}") from error
     if not found:
@@ -754,7 +777,7 @@ def compare(results, committed):
             continue
         other = committed[(cell, node, corner)]
         if (charge is None) != (other is None):
-            differences.append(f"{cell} {node} at {corner}: {charge_text(charge)} now, {charge_text(other)} "
+            differences.append(f"{cell} {node} at {corner}: {charge_text(charge, cell, node)} now, {charge_text(other, cell, node)} "
                                "in the document")
         elif charge is not None and abs(charge / other - 1) > TOLERANCE:
             differences.append(f"{cell} {node} at {corner}: {charge * 1e15:.3g} fC now, {other * 1e15:.3g} fC "
