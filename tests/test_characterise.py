@@ -6,7 +6,8 @@ import pytest
 
 from rampart.characterise import liberty, measure, table, verilog
 from rampart.characterise.cells import CellError, cell, evaluate
-from rampart.characterise.session import LOADS, SLEWS, Corner, fixture_copy
+from rampart.characterise.session import (LOADS, SLEWS, Corner, SessionError, fixture_copy,
+                                          fixture_operating_point, nodesets)
 
 
 # Waveforms
@@ -134,6 +135,34 @@ def test_fixture_copy_renames_nodes_and_elements():
     print(copied)
     assert copied.splitlines() == ["vbias_supply_c2 c2_bias_vdd 0 {vdd}",
                                    "xbias_c2 c2_bias_vdd vss c2_bias_iref c2_bias_vswref c2_vbn c2_vbp rampart_bias"]
+
+
+# Lines of ngspice's print all after an op on the probe fixture
+PRINTED = """probe_bias_iref = 5.3577193001e-01
+probe_vbn = 5.0956738378e-01
+probe_vbp = 6.9304586155e-01
+vbias_supply_probe#branch = -9.0e-08
+n.xbias_probe.x0.nsg13_hv_pmos#bi = 9.0005098018e-01
+xbias_probe.ma = 5.6529717469e-01
+"""
+
+
+def test_fixture_operating_point_renamed_for_a_copy():
+    point = fixture_operating_point(PRINTED)
+    print(point)
+    assert point == {"probe_bias_iref": 0.53577193001, "probe_vbn": 0.50956738378, "probe_vbp": 0.69304586155,
+                     "xbias_probe.ma": 0.56529717469}
+    assert dict(nodesets(point, "f4")) == {"f4_bias_iref": 0.53577193001, "f4_vbn": 0.50956738378,
+                                           "f4_vbp": 0.69304586155, "xbias_f4.ma": 0.56529717469}
+
+
+@pytest.mark.parametrize("change, says", [(("probe_vbp = 6.9304586155e-01\n", ""), "no VBP"),
+                                          (("probe_vbn = 5.0956738378e-01", "probe_vbn = 5.09x-01"), "garbled"),
+                                          ((PRINTED, ""), "no VBN")])
+def test_fixture_operating_point_missing_or_garbled_fails(change, says):
+    print(f"operating point with {change[0].strip()[:30]!r} made {change[1]!r}")
+    with pytest.raises(SessionError, match=says):
+        fixture_operating_point(PRINTED.replace(*change))
 
 
 # Liberty

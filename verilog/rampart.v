@@ -75,12 +75,12 @@ module rampart_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
   specify
     (D => Q) = (1054.9, 433.5);
     (D_N => Q) = (1054.9, 433.5);
-    (CLK => Q) = (1130.2, 539.6);
-    (CLK_N => Q) = (1130.2, 539.6);
+    (CLK => Q) = (1130.4, 539.4);
+    (CLK_N => Q) = (1130.4, 539.4);
     (D => Q_N) = (987.9, 406.9);
     (D_N => Q_N) = (987.9, 406.9);
-    (CLK => Q_N) = (1064.9, 511.3);
-    (CLK_N => Q_N) = (1064.9, 511.3);
+    (CLK => Q_N) = (1065.8, 511.6);
+    (CLK_N => Q_N) = (1065.8, 511.6);
     $setuphold(negedge CLK, D, 441.3, -339.5);
     $setuphold(posedge CLK_N, D, 441.3, -339.5);
     $setuphold(negedge CLK, D_N, 452.8, -318.6);

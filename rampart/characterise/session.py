@@ -12,7 +12,9 @@ table at once. ngspice runs in pipe mode, so that one session serves every
 transient and the search. The session loads two circuits, the four copies
 and the two chains, so that a transient simulates only the copies it moves.
 The runs use the sign-off's own simulator tolerances and its way of timing a
-trial.
+trial. Every circuit starts its operating point from the fixture's own, which
+a first small circuit finds once, so that each transient's operating point
+takes a few iterations instead of a gmin stepping through every bias block.
 """
 
 import os
@@ -62,6 +64,7 @@ BIAS_SUPPLY = "vbias_supply"
 BIAS_SWING = "vbias_swing"
 BIAS_IREF = "bias_iref"
 FIXTURE_NODES = ("bias_vdd", "bias_iref", "bias_vswref", "vbn", "vbp")
+FIXTURE_PREFIX = "probe"
 PROBE_FREQUENCY = 1e3
 BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
 
@@ -205,6 +208,7 @@ class Session:
         self.chain_input, self.chain_side = arcs[0].related, dict(arcs[0].side)
         self.trials = self._trials()
         self.runs = 0
+        self.operating_point = {}
 
     # Levels and nodes
 
@@ -317,8 +321,20 @@ class Session:
             else:
                 lines += [f"v{prefix}_drive_vdd {prefix}_drive_vdd 0 {{vdd}}"]
                 lines += self._chain(prefix, FANOUTS[self.chain_copies().index(prefix)])
+
+        # Start every bias block at the fixture's own operating point
+        for prefix in copies:
+            lines += [f".nodeset v({node})={volts:.9g}" for node, volts in nodesets(self.operating_point, prefix)]
+
         options = f"{OPTIONS} abstol={LIGHT * self.corner.vdd / self.step / 1000:.3g}"
         lines += [f".option noinit {options}", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def fixture_deck(self):
+        """Return a circuit of one bias fixture alone, whose operating point starts every copy's."""
+        lines = [f"* {self.title('fixture')}", *header(self.corner),
+                 f".include {Path(self.netlists[BIAS_CELL]).resolve()}", "vvss vss 0 0",
+                 fixture_copy(self.library["fixture"], FIXTURE_PREFIX), f".option noinit {OPTIONS}", ".end"]
         return "\n".join(lines) + "\n"
 
     def _instance(self, name, prefix, cell):
@@ -391,11 +407,15 @@ class Session:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         spice_init(folder)
-        for circuit in ("copies", "chains"):
-            (folder / f"{circuit}.sp").write_text(self.deck(circuit))
-        spice = Ngspice(folder / "copies.sp", folder)
+        (folder / "fixture.sp").write_text(self.fixture_deck())
+        spice = Ngspice(folder / "fixture.sp", folder)
         try:
-            spice.run(["set wr_singlescale", "set wr_vecnames", "source chains.sp"])
+
+            # Find the fixture's operating point, then load the two circuits that start from it
+            self.operating_point = fixture_operating_point(spice.run(["op", "print all"]))
+            for circuit in ("copies", "chains"):
+                (folder / f"{circuit}.sp").write_text(self.deck(circuit))
+            spice.run(["set wr_singlescale", "set wr_vecnames", "source copies.sp", "source chains.sp"])
             spice.current = None
             waves = {trial.name: self.transient(spice, trial) for trial in self.trials}
             measured = self.measure(waves)
@@ -672,6 +692,40 @@ def fixture_copy(text, prefix):
     if not any(line.split()[0].lower().startswith("x") for line in lines):
         raise SessionError("the fixture holds no bias block instance")
     return "\n".join(lines)
+
+
+def fixture_operating_point(printed):
+    """Return {node: volts} of the probe fixture's circuit nodes, from ngspice's print all after an op.
+
+    The nodes inside the kit's compiled devices and the branch currents are
+    left out. The fixture's VBN and VBP must be among the nodes.
+    """
+    found = {}
+    for name, value in re.findall(r"^\s*(\S+) = (\S+)\s*$", printed, re.MULTILINE):
+        if name.startswith("n.") or "#" in name:
+            continue
+        if not (name.startswith(f"{FIXTURE_PREFIX}_") or re.match(rf"^\w+_{FIXTURE_PREFIX}\.", name)):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise SessionError(f"the fixture's operating point has a garbled value: {name} = {value}") from error
+    for node in ("vbn", "vbp"):
+        if f"{FIXTURE_PREFIX}_{node}" not in found:
+            raise SessionError(f"the fixture's operating point gives no {node.upper()}: {printed.strip()[-300:]}")
+    return found
+
+
+def nodesets(point, prefix):
+    """Return (node, volts) of the probe fixture's operating point, renamed for one copy's fixture."""
+    renamed = []
+    for name, volts in point.items():
+        if name.startswith(f"{FIXTURE_PREFIX}_"):
+            renamed.append((f"{prefix}_{name[len(FIXTURE_PREFIX) + 1:]}", volts))
+        else:
+            element, inner = name.split(".", 1)
+            renamed.append((f"{element[:-len(FIXTURE_PREFIX)]}{prefix}.{inner}", volts))
+    return renamed
 
 
 def read_waves(path, end):
