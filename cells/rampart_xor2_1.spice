@@ -15,8 +15,8 @@ XM4 Y A_N N2 VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XM5 N1 B T VSS sg13_hv_nmos w=0.3u l=12u ng=1 m=1
 XM6 N2 B_N T VSS sg13_hv_nmos w=0.3u l=12u ng=1 m=1
 * tail on VBN
-XM7 T VBN VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
+XM7 T VBN VSS VSS sg13_hv_nmos w=3.6u l=7.2u ng=1 m=1
 * loads on VBP, each bulk on its own drain in its own island
-XM8 Y_N VBP VDD Y_N sg13_hv_pmos w=0.3u l=4u ng=1 m=1
-XM9 Y VBP VDD Y sg13_hv_pmos w=0.3u l=4u ng=1 m=1
+XM8 Y_N VBP VDD Y_N sg13_hv_pmos w=0.3u l=9u ng=1 m=1
+XM9 Y VBP VDD Y sg13_hv_pmos w=0.3u l=9u ng=1 m=1
 .ends rampart_xor2_1

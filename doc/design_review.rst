@@ -141,7 +141,7 @@ After the central cells, the bias block and the hardening study were built, the 
      - a 0.3 by 4 um bulk-drain load has a threshold sigma of 4.1 mV and moves the swing by 2.4 to 3.3 times that, so the stage's two loads gave 5.6 mV of swing sigma at 27 C and about twice that is expected at -40 C, most of a 10 mV budget
      - serious
      - the budget shared in numbers (amplifier about 4 mV, the three loads together about 6 mV, each tail 2 to 3 mV), a replica of several stage copies allowed, and larger loads sent through a design review
-     - the binding rows ``swing_mismatch`` and ``swing_mismatch_most`` at each tt corner, and the mismatch study of ``make mismatch`` (``rampart/mismatch.py``), whose table in ``doc/spec.rst`` gives each group's sigma and each device's share at -40, 27 and 125 C. The stage's tail and loads are not resized yet, ``brief:study:mismatch`` and ``rampart:spec:swing_mismatch``
+     - the binding rows ``swing_mismatch`` and ``swing_mismatch_most`` at each tt corner, and the mismatch study of ``make mismatch`` (``rampart/mismatch.py``), whose table in ``doc/spec.rst`` gives each group's sigma and each device's share at -40, 27 and 125 C. The stage's tail and loads were resized under P1
    * - R16
      - with Q = 1 and a 5 us RST pulse while CLK is high, a slave clocked by CLK & !RST stays closed and keeps 1
      - serious
@@ -191,7 +191,7 @@ The mismatch study and the upset study showed that the first bias block set the 
      - four copies of today's 1 by 2 um tail leave the replica's tails 6.9, 7.7 and 5.0 mV of swing sigma at 27, -40 and 125 C, against 2 to 3 mV for each tail, and the stage's own tail gives 12 to 16 mV
      - serious
      - the stage's tail and loads and the replica's copies are resized together in the second part of the mismatch work, so that the replica stays the stage's exact copy
-     - ``rampart:spec:swing_mismatch`` and ``brief:study:mismatch``, pending
+     - P1, which resized the replica's copies with the stage, and the mismatch study, whose table gives the replica 3.2, 3.5 and 2.3 mV of the swing's sigma at 27, -40 and 125 C
    * - B4
      - the loop's phase margin with no stage fell to 48.6 degrees over 30 mismatch samples at ff, -40 C on the schematic, 3.6 degrees above the limit
      - lesser
@@ -207,3 +207,76 @@ The mismatch study and the upset study showed that the first bias block set the 
      - lesser
      - ``doc/spec.rst`` written again with the redesign, and its tables measured again
      - the bias block's section of ``doc/spec.rst``, with the run named under each table
+
+Resizing of the stage for mismatch
+----------------------------------
+
+Part one's study left the stage's own tail and loads as the largest shares of the swing's spread. Their resizing changes the row template, the cells' widths and the replica, so it went to one reviewer, who had the specification and the plan of the change, and who worked cases with ngspice runs of its own on the kit's hv models. P1 to P4 are the cases that made the plan, each measured with ``make mismatch`` on the extracted cells before and after. The reviewer's findings follow them. Where a finding changed the design, the change is in ``cells/`` and the generators, and the cover was run on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - with part one's bias block, the stage's 1 by 2 um tail gave 14.4, 16.2 and 11.3 mV of the swing's sigma at tt, 27, -40 and 125 C and its 0.3 by 4 um loads 6.8, 7.4 and 5.5 mV. Over the sign-off's own 30 samples the least swing was 252.7 mV at -40 C and the greatest 349.2 mV, so ``swing_mismatch`` and ``swing_mismatch_most`` failed at every tt corner
+     - serious
+     - every stage tail 3.6 by 7.2 um and every load 0.3 by 9 um, in BUF, AND2, XOR2, DLAT and the replica's four copies, with the VBN diode XM3 of the tail's size. W/L of the tail stays 0.5, so VBN and the 1:1 mirror stay
+     - the table of ``make mismatch`` in ``doc/spec.rst``, which now gives the stage tail 5.1, 5.6 and 3.9 mV, the loads 4.6, 5.0 and 3.8 mV and all devices 8.1, 8.9 and 6.5 mV, the rows ``swing_mismatch`` and ``swing_mismatch_most`` at each tt corner, and ``tests/test_bias_layout.py``, which holds the replica's tails and the VBN diode to the stage tail's size
+   * - P2
+     - a 0.3 by 9 um load needs a 12.30 um wide island, and two islands with their inset and spacing need 28.60 um, more than the 14 sites (20.16 um) of the cells
+     - serious
+     - the load island 12.30 by 3.50 um, the NWell band unchanged, BUF 20 sites, AND2, XOR2 and DLAT 21 sites, with the tail at the right end of the NMOS area, and the lower pair moved right so that its gates reach their pins beyond the fourth output track
+     - the kit's DRC and LVS and the abutment check of ``signoff run``, the routed block, ``tests/test_tree_layout.py`` (widths, islands, pair spacing and pins) and the island capacitance of ``tests/test_extract.py`` against a hand calculation from the drawn area and perimeter
+   * - P3
+     - at tt, 125 C the nominal swing was 288.0 mV: REP sat 5.9 mV above VSWREF, because the amplifier's output must supply the junction leakage of the VBP capacitor's 193 um2 well, about half a nanoampere, and the high level was 5.8 mV below VDD
+     - serious
+     - an empty NWell island on MA of the capacitor well's outline, whose equal leakage on the other side of the output mirror cancels the offset. The nominal swing of ``make mismatch`` at tt, 125 C rose to 292.2 mV, the rest being the high level's 7.8 mV below VDD
+     - the nominal swing of ``make mismatch`` at tt, 125 C (292.2 mV), the swing rows at 125 C, and ``tests/test_bias_layout.py``, which holds the twin's area and perimeter to the capacitor well's
+   * - P4
+     - the plan gives each tail 2 to 3 mV of the swing's sigma. At the tail's sensitivity of 4.1 mV per mV at tt, -40 C, 3 mV needs a threshold sigma of 0.74 mV, about 90 um2 of gate, and 2.5 mV about 130 um2, another 10 um or more of every cell
+     - lesser
+     - the tail kept at 26 um2, the area that the islands' width leaves room for, with a total sigma of 8.9 mV at -40 C, inside the plan's 10 mV
+     - ``brief:study:tail_share``, pending
+   * - P5
+     - the VBN diode XM3 at the tail's 3.6 by 7.2 um instead of 1 by 2 um lowers VBN by 19 to 28 mV in the reviewer's rebuilt block, since a long device carries more current per W/L than a 2 um one. The amplifier's VBN sinks XM4, XM6 and XM8 then carry about half their former currents, and so do the folding sources and the cascode branches. ``make mismatch`` gives a median branch current of 2.69 nA at tt, -40 C, against 4.86 nA before
+     - serious
+     - the amplifier kept at about half its former currents, every ratio in it unchanged, so that B2's protection against the second resting state holds, and ``doc/spec.rst`` written with the new currents. Restoring them would take XM6 and XM8 to 6 by 12 um, which does not fit below the tracks, and cost about 10 degrees of phase margin with no stage in the reviewer's runs
+     - the least cascode branch current over 1000 samples at tt and ss, -40 C (1.51 nA), the loop margins over 30 samples (61.4 degrees at least), the rows of ``signoff/bias.toml`` at nine corners, and the strikes on ``VBP`` and ``ma`` in ``doc/hardening.rst``
+   * - P6
+     - 64 tails of 26 um2 put about 2.3 pF of gate on VBN, which the 10 nA of IREF charges at about 4 mV per us. In the reviewer's start-up runs the row stayed dead until VBN reached about 0.5 V, and it settled in 156 to 270 us against 30 to 69 us before
+     - lesser
+     - accepted. The settling stays inside the 1000 us of the start-up row, which measures it with 64 stages at nine corners
+     - the start-up row of ``signoff/bias.toml``, which gives 142 to 356 us over its nine corners, the longest at ss, -40 C. A start-up with IREF 10% low is not run, ``brief:study:startup_iref``, pending
+   * - P7
+     - the plan's figures came from extracted netlists with the sizes edited in, which kept the 7.30 um islands' diodes and capacitors. With 12.30 um islands the reviewer's nominal swing at tt, 125 C fell from 294.4 to 292.5 mV, and AND2's high level moved from 8.8 to 10.7 mV below VDD
+     - serious
+     - every figure of this page and of ``doc/spec.rst`` measured again on the drawn and extracted cells, whose islands the island script and the benches take from the GDS
+     - ``make mismatch`` (nominal swing 292.2 mV at tt, 125 C) and the swing and high-level rows of ``signoff run``
+   * - P8
+     - the plan gave no run at tt, -40 C, where the loads' gain is largest, although the row is binding there
+     - serious
+     - ``make mismatch`` run at all three tt corners on the extracted cells
+     - the study's table: sigma 8.9 mV at -40 C, least sample 272.0 mV, and the rows ``swing_mismatch`` and ``swing_mismatch_most``
+   * - P9
+     - Magic's extraction leaves wells out, so the plan did not say how the twin's diode and capacitance reach the netlists, and a 193 um2 junction on MA is a new target for a strike
+     - lesser
+     - the twin's ring carries the label MA, so the island script adds its capacitance to ``ma`` (32.9 fF) and the benches add its diode from the GDS. ``ma`` was already among the struck nodes
+     - ``tests/test_bias_layout.py`` (the twin's area and perimeter), the built netlist of ``make islands``, and the row of ``ma`` in ``doc/hardening.rst``
+   * - P10
+     - by the plan's own sensitivities the replica's share is about 3.3 mV, not 2.9 mV, and 70 to 90 um2 of tail gate covers 3 mV at 27 C only
+     - lesser
+     - the shares taken from the study on the drawn cells, and P4's figures written for -40 C
+     - the study's table, which gives the replica 3.2, 3.5 and 2.3 mV
+   * - P11
+     - the reviewer reads the kit's hv models as characterised up to 10 um of length. The 9 um load and the 7.2 um tail are inside it, but the 12 um lower pairs, the 16 and 24 um amplifier devices and the 16.4 um capacitor are not. The kit's model file sets no limit, and its documentation was not read here
+     - lesser
+     - none yet. The lengths predate this change
+     - ``brief:check:model_length``, pending
+
+The reviewer also ran, on its own decks and with no problem found, the high level at 125 C with the larger islands (BUF 7.4 mV and AND2 and XOR2 11.6 mV below VDD at ss, 125 C, against 8.7, 15.5 and 15.4 mV before, since the longer loads take 87 mV more gate drive and then conduct more near VDD than the larger islands leak), the tail's drain-source voltage (at least 11 UT at ss, -40 C and 10 UT at 125 C), the lower pair's headroom (3.79 UT at ss, 125 C, unchanged), VDD - VBP (410.7 to 681.6 mV) and the phase margin with 64 stages (81 to 84 degrees). It did not run its cases on the drawn or extracted cells, the loop under mismatch, strikes on VBP or on the twin, settling at sf and fs, or the cells not drawn yet.
+

@@ -70,7 +70,7 @@ pSD                             over the ring, 0.03 beyond its active,      pSD.
 VBN track                       Metal2, 0.40 wide, centred at y = 6.05      below the NWell band, so that no load's source or gate crosses it
 VBP track                       Metal2, 0.40 wide, centred at y = 6.72      0.27 above VBN, more than M2.e (0.24) for wide lines
 NWell band                      from y = 7.42 to 10.92                      NW.f1 (0.62) below the top ring, and one load island high
-Load island                     7.30 wide, 3.50 high, for a 0.3 by 4 um     the ring, NW.e1 (0.62), pSD.i1 (0.40) around the gate and M1.e to the
+Load island                     12.30 wide, 3.50 high, for a 0.3 by 9 um    the ring, NW.e1 (0.62), pSD.i1 (0.40) around the gate and M1.e to the
                                 load                                        gate contact
 Island inset                    at least 1.10 from the side edges           the 0.48 ring and NW.f1 (0.62), so abutted islands keep more than NW.b1
 Island spacing                  at least 1.80                               NW.b1, since the islands of one cell are on different nets
@@ -100,14 +100,30 @@ Cells
 ==================  =====  ========================================================================
 Cell                Sites  Content
 ==================  =====  ========================================================================
-``rampart_buf_1``   14     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (1 by 2 um), two loads (0.3 by 4 um)
-``rampart_and2_1``  14     Y = A & B, Y_N = !(A & B). The B pair (0.3 by 12 um) on a tail, the A pair (1 by 1 um) on its B branch, two loads
-``rampart_xor2_1``  14     Y = A ^ B, Y_N = !(A ^ B). The B pair on a tail, an A pair on each of its branches, crossed over to the outputs, two loads
-``rampart_dlat_1``  14     Q follows D while CLK is high and holds while it is low. The CLK pair on a tail, the D pair and the cross-coupled hold pair on its branches, two loads
-``rampart_bias``    89     the replica bias block: four replica copies, the amplifier and a 6.6 by 16.4 um VBP capacitor (see Bias block)
+``rampart_buf_1``   20     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (3.6 by 7.2 um), two loads (0.3 by 9 um)
+``rampart_and2_1``  21     Y = A & B, Y_N = !(A & B). The B pair (0.3 by 12 um) on a tail, the A pair (1 by 1 um) on its B branch, two loads
+``rampart_xor2_1``  21     Y = A ^ B, Y_N = !(A ^ B). The B pair on a tail, an A pair on each of its branches, crossed over to the outputs, two loads
+``rampart_dlat_1``  21     Q follows D while CLK is high and holds while it is low. The CLK pair on a tail, the D pair and the cross-coupled hold pair on its branches, two loads
+``rampart_bias``    136    the replica bias block: four replica copies, the amplifier, a 6.6 by 16.4 um VBP capacitor and its leakage twin (see Bias block)
 ``rampart_end``     2      row end, with via stacks that take VBN and VBP up to Metal4 straps
 ``rampart_fill_1``  1      filler, with a closed ring
 ==================  =====  ========================================================================
+
+Cost of the mismatch sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage's tail and loads grew for the swing's spread under mismatch (design review P1 and P2). The table compares each cell at tt, 1.20 V, 27 C with the same cell before that change. Both columns come from ``make characterise``, the earlier ones from the cell table of the commit before the change and the later ones from ``doc/cells.rst``.
+
+==================  ================  =============  =======================  ====================  ================  =============
+Cell                Area before, um2  Area now, um2  Crossing FO4 before, ns  Crossing FO4 now, ns  Rate before, kHz  Rate now, kHz
+==================  ================  =============  =======================  ====================  ================  =============
+``rampart_buf_1``   254.0             362.9          614                      807                   95                115
+``rampart_and2_1``  254.0             381.0          605                      801                   93                113
+``rampart_xor2_1``  254.0             381.0          631                      832                   90                110
+``rampart_dlat_1``  254.0             381.0          697                      894                   81                101
+==================  ================  =============  =======================  ====================  ================  =============
+
+The cells are 43 to 50% larger, and their crossing delay at fan-out 4 is about 30% longer, mostly from the larger island on each output, 17.0 fF instead of 12.8 fF in ``make islands``. The greatest toggle rate rose by about 20%. The design review of the resizing found that the longer loads, at their lower VBP, conduct more near VDD, which speeds the rising rail's settling, and no run here separates the two effects further. The bias block grew from 89 to 136 sites.
 
 Two-level trees
 ~~~~~~~~~~~~~~~
@@ -119,10 +135,10 @@ AND2, XOR2 and the latch stack one pair on another. The lower pair sits on the t
 =====================  =====  =====  =====  =====  =====  =====
 Corner                 4 um   6 um   8 um   10 um  12 um  16 um
 =====================  =====  =====  =====  =====  =====  =====
-ss, 1.08 V, -40 C      2.86   4.05   4.87   5.51   6.04   6.92
+ss, 1.08 V, -40 C      2.87   4.07   4.91   5.56   6.10   6.99
 ss, 1.08 V, 125 C      2.02   2.60   3.06   3.45   3.79   4.36
-tt, 1.20 V, -40 C      2.95   4.15   4.99   5.63   6.17   7.05
-tt, 1.20 V, 125 C      2.05   2.63   3.10   3.49   3.82   4.40
+tt, 1.20 V, -40 C      2.96   4.17   5.01   5.66   6.20   7.09
+tt, 1.20 V, 125 C      2.04   2.62   3.09   3.48   3.82   4.39
 =====================  =====  =====  =====  =====  =====  =====
 
 The lower pairs are 0.3 by 12 um. They keep 3.79 UT at ss, 125 C on the schematic, 0.79 UT above the limit of 3 UT, where 8 um would keep only 3.06 UT. The stack rows of the specification hold the same figure after extraction.
@@ -151,27 +167,30 @@ Bias block
 
 ``rampart_bias`` makes VBN and VBP for one row of up to 64 stages. Place one at the start of each row and feed it IREF and VSWREF. Every stage on the row then draws a copy of IREF and swings by VDD - VSWREF.
 
-The block holds five parts. Their devices are named as in ``cells/rampart_bias.spice``.
+The block holds six parts. Their devices are named as in ``cells/rampart_bias.spice``.
 
 ==============  =====================================================================================
 Devices         Role
 ==============  =====================================================================================
-XM1 to XM3      IREF is drawn out of the PMOS diode XM1. Its copy XM2 feeds the NMOS diode XM3, whose gate is VBN
+XM1 to XM3      IREF is drawn out of the PMOS diode XM1. Its copy XM2 feeds the NMOS diode XM3, of the stage tail's size, whose gate is VBN
 XM4 to XM7      two long PMOS diodes, each on a sink from VBN. XM5 sets the cascode gates VPC, so that the folding sources keep about 6 UT, and XM7, of the folding sources' own size, sets their gate VPF. XM6 is drawn like the tail XM8, 3 by 12 um
-XM8 to XM16     the folded-cascode amplifier in weak inversion (the companion paper by Moniruzzaman, Nipun and Roy, section 2.1). Its tail XM8, about 10 nA, feeds the NMOS pair XM9 and XM10 (4 by 12 um), which compares the replica's level REP with VSWREF. The folding sources XM11 and XM12 (1 by 16 um) carry as much as the tail each, the cascodes XM13 and XM14 fold into the output mirror XM15 and XM16 (1 by 24 um), and the output is VBP
+XM8 to XM16     the folded-cascode amplifier in weak inversion (the companion paper by Moniruzzaman, Nipun and Roy, section 2.1). Its tail XM8, about 5 nA, feeds the NMOS pair XM9 and XM10 (4 by 12 um), which compares the replica's level REP with VSWREF. The folding sources XM11 and XM12 (1 by 16 um) carry as much as the tail each, the cascodes XM13 and XM14 fold into the output mirror XM15 and XM16 (1 by 24 um), and the output is VBP
 XM17 to XM28    the replica, four copies of a BUF stage's conducting branch in parallel. Each copy has BUF's load (XM17 to XM20) in an island of its own on REP, its pair device (XM21 to XM24) with the gate on VDD, and its tail (XM25 to XM28)
 XM29            the VBP capacitor, a 6.6 by 16.4 um PMOS in accumulation with its gate on VDD and its well on VBP, about 230 fF
+leakage twin    an empty NWell island on MA, of the capacitor well's outline (193 um2), with no device. It is in the layout only
 ==============  =====================================================================================
 
 The loop holds REP at VSWREF. If REP rises, the amplifier raises VBP, the loads conduct less, and REP falls again. VBP, with the capacitor, its well and the wiring, is the dominant pole with an empty row as well as with 64 stages (R2). IREF reaches VBN through the PMOS mirror XM1 and XM2, so IREF is a pin of its own and may come from any node that can sink 10 nA at the pin's voltage.
 
-The loop holds the replica's swing, not each stage's, so every stage on the row carries the amplifier's offset and the replica's mismatch as well as its own (R15). The amplifier is therefore sized for matching. Each half of the pair carries about 5 nA at balance, as much as each cascode branch, so that an offset of a folding source reaches the input only twice over and one of the output mirror once. The folding sources and the mirror are long, which also takes them out of weak inversion and lowers their transconductance against the pair's. Their gate comes from XM7, a diode of their own length, because a source of another length than its diode delivers another current. The tail and the folding sources' sink XM6 are of one size and large, so that the tail stays near the current of each folding source and under mismatch never takes both folding nodes down, which would leave the amplifier in a second resting state with VBP at 0 V (design review B2). The four copies of the replica divide its mismatch by two. The study below gives each part's share.
+The loop holds the replica's swing, not each stage's, so every stage on the row carries the amplifier's offset and the replica's mismatch as well as its own (R15). The amplifier is therefore sized for matching. Each half of the pair carries about 2.7 nA at balance, as much as each cascode branch, so that an offset of a folding source reaches the input only twice over and one of the output mirror once. The folding sources and the mirror are long, which also takes them out of weak inversion and lowers their transconductance against the pair's. Their gate comes from XM7, a diode of their own length, because a source of another length than its diode delivers another current. The tail and the folding sources' sink XM6 are of one size and large, so that the tail stays near the current of each folding source and under mismatch never takes both folding nodes down, which would leave the amplifier in a second resting state with VBP at 0 V (design review B2). The four copies of the replica divide its mismatch by two. The study below gives each part's share. The amplifier's sinks mirror VBN from the diode XM3, which has the stage tail's size, so its currents are about half of those of the block before the stage was resized, every ratio unchanged (design review P5).
 
-A strike that lowers VBP strengthens every load on the row at once, and the latches on the row lose their state once VBP falls by about 0.2 V. The capacitor XM29 holds VBP against such a strike, and the amplifier's 10 nA tail brings VBP back within microseconds. ``doc/hardening.rst`` gives the charge that VBP and the mirror's gate ``ma`` take.
+A strike that lowers VBP strengthens every load on the row at once, and the latches on the row lose their state once VBP falls by about 0.2 V. The capacitor XM29 holds VBP against such a strike, and the amplifier's 5 nA tail brings VBP back within microseconds. ``doc/hardening.rst`` gives the charge that VBP and the mirror's gate ``ma`` take.
 
 The block needs no start-up circuit, because the loop has one resting state. If VBP is low, the loads pull REP up, the amplifier takes current from its output side, and VBP rises. If VBP is high, the replica's tails pull REP down and VBP falls. The start-up bench ramps VDD and IREF together from 0 V, which is the power-up case, and finds the swing inside its band at every corner.
 
-The block is 89 sites wide. The replica's four islands lie in the NWell band above their NMOS, as in BUF, with the output mirror and the small sinks below them. The pair, the island of the PMOS whose bulk is VDD and the capacitor's island each reach across the tracks.
+The capacitor's well is 193 um2 of NWell on VBP, and at 125 C its junction leaks about half a nanoampere to the substrate. The amplifier's output must supply it, which without a counterpart holds REP about 6 mV above VSWREF at tt, 125 C. The leakage twin draws the same leakage from the mirror's gate MA, the other side of the output mirror, so that the two cancel (design review P3).
+
+The block is 136 sites wide. The replica's four islands lie in the NWell band above their NMOS, each copy's tail and pair device below it, as in BUF. Right of the amplifier, the output mirror lies in two rows below the tracks and the VBN diode and the VPC sink above them. The pair, the island of the PMOS whose bulk is VDD, the capacitor's island and the leakage twin each reach across the tracks.
 
 References
 ~~~~~~~~~~
@@ -190,17 +209,17 @@ The swing follows VDD - VSWREF one for one and hardly depends on IREF. Each stag
 =================  ==============  ================  ================  =================  =================  ================  ================
 Corner             Swing, mV       IREF -10%, mV     IREF +10%, mV     VSWREF -10%, mV    VSWREF +10%, mV    Current, nA       IREF -10%, nA
 =================  ==============  ================  ================  =================  =================  ================  ================
-tt, 1.20 V, 27 C   299.0           298.9             299.1             269.3              328.5              10.03             9.03
-tt, 1.20 V, -40 C  299.0           298.9             299.1             269.4              328.4              9.89              8.91
-tt, 1.20 V, 125 C  288.0           286.5             289.1             260.5              313.7              10.36             9.34
-ss, 1.08 V, 27 C   299.0           298.9             299.1             269.3              328.5              9.87              8.89
-ss, 1.08 V, -40 C  299.1           298.9             299.2             269.4              328.4              9.66              8.71
-ss, 1.08 V, 125 C  287.3           285.8             288.6             260.1              312.8              10.24             9.24
+tt, 1.20 V, 27 C   299.4           299.4             299.5             269.6              329.2              10.02             9.02
+tt, 1.20 V, -40 C  299.6           299.5             299.6             269.7              329.3              9.98              8.99
+tt, 1.20 V, 125 C  292.2           291.0             293.1             264.1              319.1              10.34             9.33
+ss, 1.08 V, 27 C   299.5           299.4             299.6             269.7              329.3              9.97              8.98
+ss, 1.08 V, -40 C  299.7           299.6             299.8             269.9              329.4              9.92              8.93
+ss, 1.08 V, 125 C  291.9           290.7             292.9             263.9              318.6              10.31             9.31
 =================  ==============  ================  ================  =================  =================  ================  ================
 
 VSWREF -10% means that VDD - VSWREF is 270 mV, and +10% that it is 330 mV. A 10% error in VSWREF therefore takes the swing out of its 270 to 330 mV band at some corners, while a 10% error in IREF leaves it inside. If your VSWREF comes from a divider or a bandgap, hold VDD - VSWREF to about 3%.
 
-At 125 C the swing is about 11 mV lower than at 27 C, as the table gives. Two leakages cause it. The well of the VBP capacitor, 193 um2 of NWell on VBP, leaks to the substrate, and the amplifier delivers that current only with its inputs a few millivolts apart, so REP sits above VSWREF. The high rail of BUF sits some 8 mV below VDD, because its island leaks through a load that conducts little near zero source-drain voltage (R6).
+At 125 C the swing is about 7 mV lower than at 27 C, as the table gives. The high rail of BUF sits that much below VDD, because its island leaks through a load that conducts little near zero source-drain voltage (R6). The well of the VBP capacitor leaks too, but the leakage twin on MA balances it, so REP stays at VSWREF (design review P3).
 
 Measured performance
 ~~~~~~~~~~~~~~~~~~~~
@@ -210,11 +229,11 @@ Measured performance
 ==========================================  ==============================  ======================================  =======================
 Row                                         Limit                           Measured                                Worst corner
 ==========================================  ==============================  ======================================  =======================
-Supply current, IREF aside                  at most 150 nA                  86.6 to 90.4 nA                         ff, -40 C
-VDD - VBP                                   at least 300 mV                 327 to 626 mV                           ff, 125 C
-Phase margin, no stages                     at least 45 degrees             59.3 to 71.4 degrees                    ff, -40 C
-Phase margin, 64 stages                     at least 45 degrees             86.1 to 87.7 degrees                    sf, -40 C
-Settling from power-up, 64 stages           at most 1000 us                 13.4 to 85.5 us                         ss, -40 C
+Supply current, IREF aside                  at most 150 nA                  70.5 to 73.6 nA                         ff, 125 C
+VDD - VBP                                   at least 300 mV                 411 to 681 mV                           ff, 125 C
+Phase margin, no stages                     at least 45 degrees             64.6 to 73.4 degrees                    ff, -40 C
+Phase margin, 64 stages                     at least 45 degrees             88.1 to 88.8 degrees                    ff, -40 C
+Settling from power-up, 64 stages           at most 1000 us                 142 to 356 us                           ss, -40 C
 ==========================================  ==============================  ======================================  =======================
 
 The loop bench breaks the loop at the replica loads' gates and takes the loop gain by Middlebrook's method, from one voltage and one current injection. The start-up bench ramps VDD and IREF from 0 V over 10 us and counts from the start of the ramp until a stage's swing stays inside 270 to 330 mV.
@@ -232,76 +251,76 @@ Each Monte Carlo run draws 30 samples of the bias block with its own BUF, from s
 
 The linear estimate keeps every device nominal and moves one device's threshold at a time by one sigma either way. The share of a device is its sensitivity times its threshold sigma, and a group's estimate is the root of the sum of its devices' squared shares, in the input state where it is greater. It leaves out the mobility, width and length terms of the models, and a sample far from nominal, so a Monte Carlo sigma well above the estimate points to a swing that does not follow the thresholds linearly.
 
-=================  =============  =======  =========  ============  =========  ============  ====================
+=================  =============  =======  =========  ============  =========  ============  =======
 Corner             Group          Devices  Sigma, mV  Estimate, mV  Least, mV  Greatest, mV  Outside
-=================  =============  =======  =========  ============  =========  ============  ====================
-tt, 1.20 V, 27 C   all devices    34       17.9       17.7          260.7      328.4         2 (2 below, 0 above)
-tt, 1.20 V, 27 C   amplifier      13       2.4        2.6           294.8      304.6         0
-tt, 1.20 V, 27 C   replica        12       7.1        7.8           283.9      311.7         0
-tt, 1.20 V, 27 C   VBP capacitor  1        0.0        0.0           299.0      299.0         0
-tt, 1.20 V, 27 C   IREF mirror    3        0.1        0.1           298.7      299.3         0
-tt, 1.20 V, 27 C   stage tail     1        14.4       14.3          275.2      331.2         1 (0 below, 1 above)
-tt, 1.20 V, 27 C   loads          2        6.8        6.4           285.0      313.5         0
-tt, 1.20 V, 27 C   input pair     2        0.2        0.2           298.6      299.2         0
-tt, 1.20 V, -40 C  all devices    34       19.8       19.7          256.6      330.8         5 (4 below, 1 above)
-tt, 1.20 V, -40 C  amplifier      13       2.3        2.4           294.9      304.3         0
-tt, 1.20 V, -40 C  replica        12       8.0        8.6           282.2      312.6         0
-tt, 1.20 V, -40 C  VBP capacitor  1        0.0        0.0           299.0      299.0         0
-tt, 1.20 V, -40 C  IREF mirror    3        0.2        0.3           298.4      299.4         0
-tt, 1.20 V, -40 C  stage tail     1        16.2       16.0          272.4      335.6         1 (0 below, 1 above)
-tt, 1.20 V, -40 C  loads          2        7.4        7.0           283.5      314.8         0
-tt, 1.20 V, -40 C  input pair     2        0.1        0.1           298.8      299.2         0
-tt, 1.20 V, 125 C  all devices    34       14.1       13.9          256.9      310.5         7 (7 below, 0 above)
-tt, 1.20 V, 125 C  amplifier      13       2.3        2.4           283.8      293.2         0
-tt, 1.20 V, 125 C  replica        12       5.1        5.6           276.8      297.1         0
-tt, 1.20 V, 125 C  VBP capacitor  1        0.0        0.0           288.0      288.0         0
-tt, 1.20 V, 125 C  IREF mirror    3        1.3        1.5           285.1      291.2         0
-tt, 1.20 V, 125 C  stage tail     1        11.3       11.2          269.2      312.5         1 (1 below, 0 above)
-tt, 1.20 V, 125 C  loads          2        5.5        5.3           277.1      298.7         0
-tt, 1.20 V, 125 C  input pair     2        0.5        0.5           286.8      288.7         0
-=================  =============  =======  =========  ============  =========  ============  ====================
+=================  =============  =======  =========  ============  =========  ============  =======
+tt, 1.20 V, 27 C   all devices    34       8.1        8.0           273.6      317.2         0
+tt, 1.20 V, 27 C   amplifier      13       3.0        2.8           293.4      303.7         0
+tt, 1.20 V, 27 C   replica        12       3.2        3.3           294.9      306.9         0
+tt, 1.20 V, 27 C   VBP capacitor  1        0.0        0.0           299.5      299.5         0
+tt, 1.20 V, 27 C   IREF mirror    3        0.0        0.0           299.4      299.5         0
+tt, 1.20 V, 27 C   stage tail     1        5.1        5.0           291.0      310.6         0
+tt, 1.20 V, 27 C   loads          2        4.6        4.4           290.2      309.3         0
+tt, 1.20 V, 27 C   input pair     2        0.1        0.1           299.3      299.6         0
+tt, 1.20 V, -40 C  all devices    34       8.9        8.6           272.0      318.9         0
+tt, 1.20 V, -40 C  amplifier      13       2.9        2.7           293.7      303.6         0
+tt, 1.20 V, -40 C  replica        12       3.5        3.6           294.9      307.9         0
+tt, 1.20 V, -40 C  VBP capacitor  1        0.0        0.0           299.6      299.6         0
+tt, 1.20 V, -40 C  IREF mirror    3        0.1        0.1           299.4      299.7         0
+tt, 1.20 V, -40 C  stage tail     1        5.6        5.6           290.2      312.0         0
+tt, 1.20 V, -40 C  loads          2        5.0        4.7           289.3      310.2         0
+tt, 1.20 V, -40 C  input pair     2        0.0        0.0           299.5      299.6         0
+tt, 1.20 V, 125 C  all devices    34       6.5        6.4           271.4      306.7         0
+tt, 1.20 V, 125 C  amplifier      13       2.8        2.6           286.7      296.0         0
+tt, 1.20 V, 125 C  replica        12       2.3        2.4           288.6      297.5         0
+tt, 1.20 V, 125 C  VBP capacitor  1        0.0        0.0           292.2      292.2         0
+tt, 1.20 V, 125 C  IREF mirror    3        0.6        0.7           290.8      293.5         0
+tt, 1.20 V, 125 C  stage tail     1        3.9        3.9           285.7      300.7         0
+tt, 1.20 V, 125 C  loads          2        3.8        3.5           285.1      299.9         0
+tt, 1.20 V, 125 C  input pair     2        0.4        0.4           291.3      292.8         0
+=================  =============  =======  =========  ============  =========  ============  =======
 
 The dominant group, the single group of the largest Monte Carlo sigma, is the stage tail at every corner.
 
-The second table gives each device's threshold sigma, the kit's ``sg13g2_hv_nmos_delvto_mm`` (7 mV um) or ``sg13g2_hv_pmos_delvto_mm`` (4.5 mV um) over the root of its gate area, and at each temperature its sensitivity, in mV of swing per mV of threshold, and its share in mV. A raised threshold makes the device conduct less. The sensitivity is the one of the input state where it is larger, and the share follows it. With every device nominal the swing is 299.0 mV at 27 C, 299.0 mV at -40 C and 288.0 mV at 125 C, with the input low and high alike unless two figures are given.
+The second table gives each device's threshold sigma, the kit's ``sg13g2_hv_nmos_delvto_mm`` (7 mV um) or ``sg13g2_hv_pmos_delvto_mm`` (4.5 mV um) over the root of its gate area, and at each temperature its sensitivity, in mV of swing per mV of threshold, and its share in mV. A raised threshold makes the device conduct less. The sensitivity is the one of the input state where it is larger, and the share follows it. With every device nominal the swing is 299.5 mV at 27 C, 299.6 mV at -40 C and 292.2 mV at 125 C, with the input low and high alike unless two figures are given.
 
 =============  ======  =============  =========  ======  =========  ======  =========  ======  =========
 Cell           Device  Group          Sigma, mV  27 C    Share, mV  -40 C   Share, mV  125 C   Share, mV
 =============  ======  =============  =========  ======  =========  ======  =========  ======  =========
-rampart_bias   XM1     IREF mirror    3.18       +0.015  0.05       +0.028  0.09       +0.174  0.55
-rampart_bias   XM2     IREF mirror    3.18       -0.015  0.05       -0.028  0.09       -0.174  0.55
-rampart_bias   XM3     IREF mirror    4.95       +0.023  0.12       +0.048  0.24       +0.265  1.31
-rampart_bias   XM4     amplifier      4.95       0.000   0.00       0.000   0.00       -0.001  0.00
+rampart_bias   XM1     IREF mirror    3.18       +0.010  0.03       +0.016  0.05       +0.137  0.43
+rampart_bias   XM2     IREF mirror    3.18       -0.010  0.03       -0.016  0.05       -0.137  0.44
+rampart_bias   XM3     IREF mirror    1.37       +0.015  0.02       +0.025  0.03       +0.200  0.27
+rampart_bias   XM4     amplifier      4.95       0.000   0.00       0.000   0.00       0.000   0.00
 rampart_bias   XM5     amplifier      2.60       0.000   0.00       0.000   0.00       0.000   0.00
-rampart_bias   XM6     amplifier      1.17       +0.002  0.00       -0.002  0.00       +0.006  0.01
-rampart_bias   XM7     amplifier      1.12       -0.001  0.00       +0.001  0.00       -0.003  0.00
-rampart_bias   XM8     amplifier      1.17       -0.003  0.00       0.000   0.00       +0.015  0.02
-rampart_bias   XM9     amplifier      1.01       -0.988  1.00       -0.985  0.99       -0.894  0.90
-rampart_bias   XM10    amplifier      1.01       +0.988  1.00       +0.984  0.99       +0.893  0.90
-rampart_bias   XM11    amplifier      1.12       +1.003  1.13       +0.949  1.07       +0.954  1.07
-rampart_bias   XM12    amplifier      1.12       -1.002  1.13       -0.950  1.07       -0.950  1.07
-rampart_bias   XM13    amplifier      4.50       +0.004  0.02       +0.006  0.03       +0.002  0.01
-rampart_bias   XM14    amplifier      4.50       -0.004  0.02       -0.006  0.03       -0.002  0.01
-rampart_bias   XM15    amplifier      1.43       -0.704  1.01       -0.648  0.93       -0.652  0.93
-rampart_bias   XM16    amplifier      1.43       +0.704  1.01       +0.648  0.93       +0.652  0.93
-rampart_bias   XM17    replica        4.11       -0.388  1.59       -0.419  1.72       -0.284  1.17
-rampart_bias   XM18    replica        4.11       -0.388  1.59       -0.419  1.72       -0.284  1.17
-rampart_bias   XM19    replica        4.11       -0.388  1.59       -0.419  1.72       -0.284  1.17
-rampart_bias   XM20    replica        4.11       -0.388  1.59       -0.419  1.72       -0.284  1.17
-rampart_bias   XM21    replica        7.00       +0.002  0.01       +0.002  0.01       +0.001  0.01
-rampart_bias   XM22    replica        7.00       +0.002  0.01       +0.002  0.01       +0.001  0.01
-rampart_bias   XM23    replica        7.00       +0.002  0.01       +0.002  0.01       +0.001  0.01
-rampart_bias   XM24    replica        7.00       +0.002  0.01       +0.002  0.01       +0.001  0.01
-rampart_bias   XM25    replica        4.95       +0.717  3.55       +0.800  3.96       +0.516  2.55
-rampart_bias   XM26    replica        4.95       +0.717  3.55       +0.800  3.96       +0.516  2.55
-rampart_bias   XM27    replica        4.95       +0.717  3.55       +0.800  3.96       +0.516  2.55
-rampart_bias   XM28    replica        4.95       +0.717  3.55       +0.800  3.96       +0.516  2.55
+rampart_bias   XM6     amplifier      1.17       +0.001  0.00       -0.003  0.00       +0.004  0.00
+rampart_bias   XM7     amplifier      1.12       -0.001  0.00       +0.002  0.00       -0.003  0.00
+rampart_bias   XM8     amplifier      1.17       -0.001  0.00       +0.002  0.00       -0.004  0.00
+rampart_bias   XM9     amplifier      1.01       -0.994  1.00       -0.994  1.00       -0.921  0.93
+rampart_bias   XM10    amplifier      1.01       +0.994  1.00       +0.994  1.00       +0.921  0.93
+rampart_bias   XM11    amplifier      1.12       +1.152  1.30       +1.099  1.24       +1.103  1.24
+rampart_bias   XM12    amplifier      1.12       -1.151  1.29       -1.101  1.24       -1.100  1.24
+rampart_bias   XM13    amplifier      4.50       +0.006  0.03       +0.013  0.06       +0.003  0.01
+rampart_bias   XM14    amplifier      4.50       -0.006  0.03       -0.013  0.06       -0.003  0.01
+rampart_bias   XM15    amplifier      1.43       -0.774  1.11       -0.728  1.04       -0.662  0.95
+rampart_bias   XM16    amplifier      1.43       +0.775  1.11       +0.729  1.04       +0.662  0.95
+rampart_bias   XM17    replica        2.74       -0.397  1.09       -0.427  1.17       -0.296  0.81
+rampart_bias   XM18    replica        2.74       -0.397  1.09       -0.427  1.17       -0.296  0.81
+rampart_bias   XM19    replica        2.74       -0.397  1.09       -0.427  1.17       -0.296  0.81
+rampart_bias   XM20    replica        2.74       -0.397  1.09       -0.427  1.17       -0.296  0.81
+rampart_bias   XM21    replica        7.00       0.000   0.00       +0.001  0.00       0.000   0.00
+rampart_bias   XM22    replica        7.00       0.000   0.00       +0.001  0.00       0.000   0.00
+rampart_bias   XM23    replica        7.00       0.000   0.00       +0.001  0.00       0.000   0.00
+rampart_bias   XM24    replica        7.00       0.000   0.00       +0.001  0.00       0.000   0.00
+rampart_bias   XM25    replica        1.37       +0.911  1.25       +1.007  1.38       +0.659  0.91
+rampart_bias   XM26    replica        1.37       +0.911  1.25       +1.007  1.38       +0.659  0.91
+rampart_bias   XM27    replica        1.37       +0.911  1.25       +1.007  1.38       +0.659  0.91
+rampart_bias   XM28    replica        1.37       +0.911  1.25       +1.007  1.38       +0.659  0.91
 rampart_bias   XM29    VBP capacitor  0.43       0.000   0.00       0.000   0.00       0.000   0.00
-rampart_buf_1  XM1     input pair     7.00       -0.018  0.13       -0.011  0.08       -0.055  0.38
-rampart_buf_1  XM2     input pair     7.00       -0.018  0.13       -0.011  0.08       -0.055  0.38
-rampart_buf_1  XM3     stage tail     4.95       -2.888  14.30      -3.239  16.03      -2.268  11.23
-rampart_buf_1  XM4     loads          4.11       +1.570  6.45       +1.703  7.00       +1.272  5.23
-rampart_buf_1  XM5     loads          4.11       +1.570  6.45       +1.703  7.00       +1.272  5.23
+rampart_buf_1  XM1     input pair     7.00       -0.009  0.06       -0.004  0.03       -0.038  0.27
+rampart_buf_1  XM2     input pair     7.00       -0.009  0.06       -0.004  0.03       -0.038  0.27
+rampart_buf_1  XM3     stage tail     1.37       -3.659  5.03       -4.051  5.57       -2.835  3.90
+rampart_buf_1  XM4     loads          2.74       +1.595  4.37       +1.718  4.70       +1.284  3.52
+rampart_buf_1  XM5     loads          2.74       +1.595  4.37       +1.718  4.70       +1.284  3.52
 =============  ======  =============  =========  ======  =========  ======  =========  ======  =========
 
 The temperature columns hold the sensitivity. The devices are named as in ``cells/``. Devices of one group that the extraction cannot tell apart, such as the replica's four copies, are matched to their names in any order. ``build/mismatch/study.json`` holds every sample, every outside sample with its seed and copy, and the sensitivities in both input states.
@@ -311,8 +330,8 @@ An amplifier whose tail takes both folding sources' current has a second resting
 =================  =======  ==========  =========  =====================
 Corner             Samples  Median, nA  Least, nA  Least in
 =================  =======  ==========  =========  =====================
-tt, 1.20 V, -40 C  1000     4.86        2.60       XM13, seed 8 copy c23
-ss, 1.08 V, -40 C  1000     4.69        2.53       XM14, seed 7 copy c60
+tt, 1.20 V, -40 C  1000     2.69        1.51       XM14, seed 6 copy c57
+ss, 1.08 V, -40 C  1000     2.66        1.51       XM14, seed 6 copy c57
 =================  =======  ==========  =========  =====================
 
 The loop's phase margin moves with mismatch too. The study runs the sign-off's loop bench on 30 samples at each corner below, seeds 1 to 30, with the bias block and every BUF on its tracks drawn from the kit's mismatch models (design review B4). The limit is 45 degrees.
@@ -320,10 +339,10 @@ The loop's phase margin moves with mismatch too. The study runs the sign-off's l
 ============================  ==============  =================  =================
 Corner                        Least, degrees  Greatest, degrees  Seed of the least
 ============================  ==============  =================  =================
-tt, 1.20 V, -40 C, no stage   58.2            64.3               4
-ff, 1.20 V, -40 C, no stage   56.8            63.0               4
-tt, 1.20 V, -40 C, 64 stages  84.8            87.8               4
-ff, 1.20 V, -40 C, 64 stages  84.6            87.9               4
+tt, 1.20 V, -40 C, no stage   62.4            67.4               17
+ff, 1.20 V, -40 C, no stage   61.4            66.4               17
+tt, 1.20 V, -40 C, 64 stages  87.4            88.5               22
+ff, 1.20 V, -40 C, 64 stages  87.3            88.5               22
 ============================  ==============  =================  =================
 
 .. mismatch study ends

@@ -49,6 +49,10 @@ HOLD_EDGE = 1e-6
 HOLD_END = 700e-6
 HOLD_STEP = 2e-6
 
+# The hold state's transient integrates by gear: with trap, one mismatch sample of DLAT at
+# tt, 27 C stopped at the clock edge with "timestep too small" on an island diode
+GEAR = ".option method=gear"
+
 # The tail's node in every schematic, and k over q
 TAIL_NODE = "T"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -359,7 +363,7 @@ def sample_states(context, library, netlist, cell, probes, name):
     def flat(value):
         return f"[ 0 {value:.6f} 1 {value:.6f} ]"
 
-    body = [f"v{node(rail)} {node(rail)} 0 pwl(0 0 1 0)" for _, rail in sources] + [instance(cell), ".control"]
+    body = [f"v{node(rail)} {node(rail)} 0 pwl(0 0 1 0)" for _, rail in sources] + [instance(cell), GEAR, ".control"]
     names = {}
     for state in cell_states(cell):
         if state.stored is None:

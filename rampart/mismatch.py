@@ -103,7 +103,9 @@ BEGIN = ".. mismatch study begins"
 END = ".. mismatch study ends"
 
 # KLU gives the same operating points as ngspice's default solver to 1e-9 V here, and takes a
-# quarter less time on 30 copies
+# quarter less time on 30 copies. The sensitivity deck keeps the default solver: with the tails
+# and loads of part two, KLU found no operating point for one shifted device at tt, -40 C, where
+# the default solver finds all 138 and agrees with KLU's others to 1.4 uV.
 OPTIONS = ".option klu"
 
 
@@ -446,7 +448,7 @@ def sensitivity_deck(task, library, folder, name):
                    for key, subcircuit in task.subcircuits.items()}
     instances = {BIAS_CELL: fixture_instance(library["fixture"]), BUFFER_CELL: "xdut"}
     vectors = states(cell)
-    body = [*drive_lines(cell, vectors[0], library, task.corner.vdd), instance(cell), OPTIONS, ".control"]
+    body = [*drive_lines(cell, vectors[0], library, task.corner.vdd), instance(cell), ".control"]
     names = []
 
     def operating_points(prefix):

@@ -25,9 +25,9 @@ THICK_VARIANTS = {"NW.c": "NW.c1", "NW.d": "NW.d1", "NW.e": "NW.e1", "NW.f": "NW
                   "Gat.a": "Gat.a3", "pSD.i": "pSD.i1", "pSD.j": "pSD.j1"}
 
 
-# Load of every stage, at least 0.3 by 4 um (R7)
+# Load of every stage, longer than the least 4 um for the swing's mismatch (R7, P1)
 LOAD_WIDTH = 0.30
-LOAD_LENGTH = 4.00
+LOAD_LENGTH = 9.00
 
 # Operating point of the plan, stated once; the supply of each corner is in the locked limits
 TAIL_CURRENT = 10e-9

@@ -12,6 +12,7 @@ import pytest
 from support import ROOT, run
 
 from rampart import bench
+from rampart.rules import LOAD_LENGTH
 
 CORNER = "typ_1p20V_27C"
 VDD = 1.2
@@ -143,13 +144,14 @@ def test_stage_and_bias_current_against_hand(loop_run, tmp_path, capsys):
     stage = [float(value) for value in re.findall(r"^stage_na = (\S+)$", printed, re.MULTILINE)]
     bias = float(re.search(r"^bias_na = (\S+)$", printed, re.MULTILINE)[1])
 
-    # A stage mirrors IREF 1:1. The block has nine branches of about 10 nA besides IREF: the
-    # VBN diode, the cascode gates' diode, the folding sources' diode, the two folding sources,
-    # which carry the amplifier's tail, and the replica's four copies.
-    print(f"stage {stage} nA against 10 nA, bias block {bias:.2f} nA against 90 nA")
+    # A stage mirrors IREF 1:1. Besides IREF the block has five branches of about 10 nA, the VBN
+    # diode and the replica's four copies, and four of about 5 nA, the cascode gates' diode, the
+    # folding sources' diode and the two folding sources, which carry the amplifier's tail. The
+    # amplifier's sinks carry about half a tail's current (design review P5).
+    print(f"stage {stage} nA against 10 nA, bias block {bias:.2f} nA against 70 nA")
     assert len(stage) == 2
     assert all(value == pytest.approx(10.0, rel=0.05) for value in stage)
-    assert bias == pytest.approx(90.0, rel=0.10)
+    assert bias == pytest.approx(70.0, rel=0.10)
 
 
 def test_headroom_against_a_lone_load(loop_run, tmp_path, capsys):
@@ -161,7 +163,7 @@ def test_headroom_against_a_lone_load(loop_run, tmp_path, capsys):
     deck = "\n".join([
         "* lone load", f".include {context.header.resolve()}",
         "vsource source 0 {vdd}", "vdrain drain 0 {vdd - 0.3}", "vgate gate 0 0.6",
-        "xload drain gate source drain sg13_hv_pmos w=0.3u l=4u ng=1 m=1",
+        f"xload drain gate source drain sg13_hv_pmos w=0.3u l={LOAD_LENGTH:g}u ng=1 m=1",
         ".control", "dc vgate 0.2 1.2 0.0005", "let load = i(vdrain)",
         "meas dc gate_at when load=10n", "let lone = 1.2 - gate_at", "print lone", ".endc", ".end"])
     output = bench.run_ngspice(deck + "\n", tmp_path, "lone_load")

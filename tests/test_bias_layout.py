@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 from support import ROOT, check_islands, check_pairs, check_pins, check_size, draw, region, um
 
+from rampart.extract import read_islands
 from rampart.layout.schematic import read_devices
 from rampart.rules import table
 
@@ -25,7 +26,7 @@ def test_size_is_whole_sites(drawn):
 
 def test_islands_stay_inside(drawn):
     _, layout, top = drawn
-    check_islands(layout, top, 6)
+    check_islands(layout, top, 7)
 
 
 def test_replica_islands_are_the_stage_islands(tmp_path, drawn):
@@ -74,3 +75,26 @@ def test_tail_and_folding_sink_are_alike():
     print(f"bias: XM8 {tail.width} by {tail.length} um, XM6 {sink.width} by {sink.length} um")
     assert (tail.kind, tail.width, tail.length) == (sink.kind, sink.width, sink.length)
     assert tail.nets[1] == sink.nets[1] == "VBN"
+
+
+def test_leakage_twin_has_the_capacitor_well(drawn):
+    """The empty island on MA has the area and perimeter of the capacitor's well on VBP, so that the
+    output mirror sees the same junction leakage on both sides at 125 C (design review P3)."""
+    path, _, _ = drawn
+    islands = {island.net: island for island in read_islands(path, BIAS) if island.net in ("MA", "VBP")}
+    for net, island in sorted(islands.items()):
+        print(f"bias: island on {net}: {island.area:.4f} um2, {island.perimeter:.4f} um")
+    assert sorted(islands) == ["MA", "VBP"]
+    assert islands["MA"].area == pytest.approx(islands["VBP"].area, rel=1e-9)
+    assert islands["MA"].perimeter == pytest.approx(islands["VBP"].perimeter, rel=1e-9)
+
+
+def test_replica_tails_are_the_stage_tail():
+    """Each replica copy's tail and the VBN diode are the stage tail's size, so that every copy stays
+    the stage's exact copy and the mirror is 1:1 (design review P1)."""
+    stage = read_devices("rampart_buf_1", ROOT / "cells")["XM3"]
+    devices = read_devices(BIAS, ROOT / "cells")
+    for name in ("XM3", "XM25", "XM26", "XM27", "XM28"):
+        device = devices[name]
+        print(f"bias: {name} {device.width} by {device.length} um, BUF's tail {stage.width} by {stage.length} um")
+        assert (device.kind, device.width, device.length) == (stage.kind, stage.width, stage.length)

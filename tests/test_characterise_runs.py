@@ -15,7 +15,7 @@ from rampart.characterise import measure
 from rampart.characterise.session import (LOADS, OPTIONS, SLEWS, Corner, header, read_waves,
                                           spice_init)
 from rampart.characterise.verilog import children, read_groups
-from rampart.rules import TAIL_CURRENT, corners
+from rampart.rules import LOAD_LENGTH, TAIL_CURRENT, corners
 
 TYPICAL = Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
 BUILT = ROOT / "build"
@@ -204,7 +204,7 @@ def test_rate_against_the_load_curve(tmp_path):
 
     # Sweep one load on the bias block's VBP, as a second simulation of the load alone
     lines = deck_head(TYPICAL, "one load against its output") + [
-        "vout out 0 0.9", "xload out vbp vdd out sg13_hv_pmos w=0.3u l=4u ng=1 m=1",
+        "vout out 0 0.9", f"xload out vbp vdd out sg13_hv_pmos w=0.3u l={LOAD_LENGTH:g}u ng=1 m=1",
         ".control", "set wr_singlescale", "set wr_vecnames", "dc vout 0.85 1.2 0.0005",
         "let load = i(vout)", "wrdata load.txt load", ".endc", ".end"]
     run_deck(tmp_path, lines, "load")

@@ -117,6 +117,13 @@ def test_writes_netlists(built):
     for cell in ("rampart_end", "rampart_fill_1"):
         assert island_capacitors(built["islands"] / f"{cell}.spice") == {}
 
+    # Check that the bias block's leakage twin reaches ma with the capacitor well's capacitance
+    bias = {net.lower(): value for net, (_, _, value) in
+            island_capacitors(built["islands"] / "rampart_bias.spice").items()}
+    print(f"rampart_bias islands on ma and VBP: {bias.get('ma')} and {bias.get('vbp')} F")
+    assert "ma" in bias and "vbp" in bias
+    assert bias["ma"] == pytest.approx(bias["vbp"], rel=1e-6)
+
 
 def test_island_against_hand_calculation(built):
     area, perimeter, script = buf_island(built, "Y")

@@ -26,7 +26,7 @@ ISLAND = (15.0, 4.0, 22.0, 11.0)
 # Rings and pairs that the library's cells hold, by the gate nets of each pair
 LIBRARY = {
     "rampart_and2_1": (3, ["A/A_N", "B_N/B"]),
-    "rampart_bias": (7, ["REP/VSWREF"]),
+    "rampart_bias": (8, ["REP/VSWREF"]),
     "rampart_buf_1": (3, ["A/A_N"]),
     "rampart_dlat_1": (3, ["CLK/CLK_N", "D/D_N", "Q_N/Q"]),
     "rampart_end": (1, []),

@@ -4,7 +4,7 @@
 import pytest
 from support import check_islands, check_pairs, check_pins, check_size, draw
 
-SITES = 14
+SITES = 21
 
 # Each cell's signal ports, and the gate nets of its differential pairs
 CELLS = {

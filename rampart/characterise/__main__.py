@@ -102,7 +102,9 @@ def characterise(options):
             raise LefError(f"{LEF} has no MACRO {name}")
 
     # Run the sessions
+    # Start the latches first, whose sessions are the longest, so that no worker is left with one at the end
     tasks = [(name, corner, library, netlists, step) for corner in chosen for name in logic]
+    tasks.sort(key=lambda task: cell(task[0]).latch is None)
     jobs = max(1, min(options.jobs, len(tasks)))
     print(f"characterise: {len(tasks)} sessions of {len(logic)} cells at {len(chosen)} corners on {jobs} workers",
           flush=True)

@@ -38,15 +38,17 @@ CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
 
 # Steps of each setup and hold search, after the two ends of its bracket, and the time that a
 # race is given after its last edge to decide what the latch holds
-SEARCH_STEPS = 8
+SEARCH_STEPS = 6
 RACE_SETTLE = 20e-6
 
 # Fan-outs of the cell table, in BUF inputs, and the slew that drives their first BUF
 FANOUTS = (1, 4)
 CHAIN_SLEW = SLEWS[1]
 
-# The sign-off's ngspice options, its light load and its share of a step per sample
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# The sign-off's ngspice options, its light load and its share of a step per sample. The
+# operating point may take 400 Newton steps, where DLAT's starts need about 150 and the
+# default of 100 fell back to gmin stepping on every transient.
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=400"
 LIGHT = 2e-15
 POINTS = 20
 
@@ -511,8 +513,9 @@ class Session:
         """Return how well one copy ends a race, as the sign-off judges it: positive where it works.
 
         Each output must end within 30% of the stated swing of its level. In a
-        hold race the outputs must stand, and neither may move half the swing
-        towards the other level on the way.
+        hold race the outputs must stand, and neither may move half the stated
+        swing from where it stood before the race, since an output that rests
+        beyond its stated level would otherwise have that much more room.
         """
         output = self.cell.latch["output"]
         stored = value
@@ -523,7 +526,8 @@ class Session:
             away = (high - volts) / (high - low) if level else (volts - low) / (high - low)
             score = min(score, FINAL_SHARE - away[-1])
             if kind == "hold":
-                score = min(score, GLITCH_SHARE - away.max())
+                moved = (volts[0] - volts) / (high - low) if level else (volts - volts[0]) / (high - low)
+                score = min(score, GLITCH_SHARE - moved.max())
         return float(score)
 
     # Measurements

@@ -61,7 +61,9 @@ BIAS_GRID = GRID + (100e-15,)
 BIAS_NODES = ("VBP", "VBN", "ma")
 BISECTION_STEPS = 6
 
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-14 itl4=200"
+# With trtol 0.15, a negative 50 fC strike on BUF's Y_N at tt, 125 C stopped ngspice with "timestep
+# too small" once the tail grew to 3.6 by 7.2 um. At trtol 1 it runs, and Y's charge there stays 8.5 fC.
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-14 itl4=200"
 
 
 @dataclass(frozen=True)

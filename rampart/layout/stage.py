@@ -140,6 +140,24 @@ def draw_tail(canvas, transistor, left, bottom, vss, source="left"):
     return device
 
 
+def draw_end_tail(canvas, transistor, ring_inner):
+    """Draw the tail at the right end of the NMOS area, from the bottom ring up; return it.
+
+    Its source, on the right, joins the ring's right side, its drain column on
+    the left is the tail node, and its gate rises in Metal2 to the VBN track.
+    """
+    rules = canvas.rules
+    row = rules.row
+    edge = snap(ring_inner.right - rules("pSD.c1") - rules("pSD.d"))
+    left = snap(edge - 2 * source_drain_length(rules) - transistor.length)
+    bottom = snap(ring_inner.bottom + rules("pSD.c1") + rules("pSD.j"))
+    ring_side = Box(ring_inner.right, ring_inner.bottom, ring_inner.right + row.ring_width, ring_inner.top)
+    device = draw_tail(canvas, transistor, left, bottom, ring_side, source="right")
+    if device.gate_pad.top + rules("M1.b") > OUTPUT_PIN_BOTTOM + 0.60:
+        raise ValueError(f"the tail's gate contacts reach y = {device.gate_pad.top}, into the pins")
+    return device
+
+
 def nearest_track(rules, x):
     """Return the x of the Metal2 routing track nearest to x."""
     return track_x(rules, int(round(x / rules.kit.pitch("Metal2") - 0.5)))

@@ -1,15 +1,15 @@
 # Two-level tree
 """The upper row, the lower pair, the tail and the lanes of a one-stage cell with a two-level tree.
 
-Every such cell has BUF's loads and 14 sites. Its upper row stands at the
+Every such cell has BUF's loads and 21 sites. Its upper row stands at the
 height of BUF's pair, with up to four 1 by 1 um devices on four output
 tracks, and the pins lie above it. The lower pair's devices are 12 um long,
 so each lies in a row of its own below the upper row. The bottom one has its
 gate contacts below it and the other one above it. Both drains are at the
 left ends, pair_spacing apart along x, and the bottom drain sits under the
 source of the upper row's first device. Both sources at the right ends meet the tail,
-which stands at the upper row's height beside it, with its source tied to
-the ring's right side.
+which stands at the right end of the NMOS area from the bottom ring up, with
+its source tied to the ring's right side.
 
 Two Metal1 lanes run between the rows, the low lane just above the bottom
 device and the high lane just below the upper row. A Metal1 column crosses
@@ -24,7 +24,7 @@ from dataclasses import dataclass
 from rampart.layout.devices import Device, draw_mos, gate_pad_reach, source_drain_length
 from rampart.layout.draw import Box, snap
 from rampart.layout.row import track_x
-from rampart.layout.stage import OUTPUT_PIN_BOTTOM, PIN_WIDTH, draw_nmos, draw_pin, draw_tail, join
+from rampart.layout.stage import OUTPUT_PIN_BOTTOM, PIN_WIDTH, draw_end_tail, draw_nmos, draw_pin, join
 
 # Height of the upper row, as BUF's pair
 UPPER_BOTTOM = 3.50
@@ -72,13 +72,15 @@ def upper_length(rules, transistor):
     return snap(2 * source_drain_length(rules) + transistor.length)
 
 
-def output_tracks(canvas, loads, transistor):
+def output_tracks(canvas, loads, transistor, lower=None):
     """Return the tracks of the upper row's four output columns, left to right.
 
     The first and the fourth are the first tracks inside the left and the
     right ring. The second keeps a Metal2 lane's landing Mn.b from the left
     load's VBP stub. The third keeps the drains of the devices on the second
     and third tracks pair_spacing apart and stays inside the left ring.
+    Given the lower pair's transistor, the first track moves right until the
+    lower gates reach their pins, which lie beyond the fourth track.
     """
     rules = canvas.rules
     offset = contact_offset(rules)
@@ -90,10 +92,13 @@ def output_tracks(canvas, loads, transistor):
     stub = snap(loads[0].device.gate.centre_x) + 0.10
 
     # Tracks
-    first = first_track(rules, left_ring.left + half)
-    second = first_track(rules, stub + rules("Mn.b") + landing)
-    third = first_track(rules, second + 2 * offset + rules.hardening.pair_spacing)
     fourth = first_track(rules, right_ring.left + half)
+    first = first_track(rules, left_ring.left + half)
+    if lower is not None:
+        first = max(first, first_track(rules, least_first(rules, transistor, lower, fourth)))
+    second = first_track(rules, max(stub + rules("Mn.b") + landing,
+                                    first - 2 * offset + 2 * length + rules("Act.b")))
+    third = first_track(rules, second + 2 * offset + rules.hardening.pair_spacing)
 
     # Check the room between them
     if third + half > left_ring.right:
@@ -104,6 +109,29 @@ def output_tracks(canvas, loads, transistor):
         if left - right < rules("Act.b"):
             raise ValueError(f"the upper row's devices from {left} are too close to those ending at {right}")
     return first, second, third, fourth
+
+
+def least_first(rules, transistor, lower, fourth):
+    """Return the least x of the first track that lets the bottom lower device reach its gate's pin.
+
+    The pin's pad lies inside the gate, and the device's right column keeps
+    M1.b from the pin's column.
+    """
+    offset = contact_offset(rules)
+    half = column_half(rules)
+    sd = source_drain_length(rules)
+    bottom_x = gate_tracks(rules, fourth)[0]
+    bottom_left = max(bottom_x + LOWER_PAD / 2 - sd - lower.length,
+                      bottom_x + 2 * half + rules("M1.b") + offset - 2 * sd - lower.length)
+    return bottom_left + 3 * offset - upper_length(rules, transistor)
+
+
+def gate_tracks(rules, last_track):
+    """Return the tracks of the lower gates' pins: the first whose pad keeps M1.b from a pin on
+    last_track, and the second beyond it."""
+    pitch = rules.kit.pitch("Metal2")
+    bottom_x = first_track(rules, last_track + PIN_WIDTH + rules("M1.b"))
+    return bottom_x, snap(bottom_x + 2 * pitch)
 
 
 def bottom_drain(rules, first, transistor):
@@ -153,9 +181,7 @@ def draw_tree(canvas, ring_inner, bottom, top, tail, drain_x, last_track, names)
         raise ValueError("the top lower device's gate contacts reach the upper row's gates")
 
     # Gate tracks
-    pitch = rules.kit.pitch("Metal2")
-    bottom_x = first_track(rules, last_track + PIN_WIDTH + spacing)
-    top_x = snap(bottom_x + 2 * pitch)
+    bottom_x, top_x = gate_tracks(rules, last_track)
 
     # Lower pair, the drains pair_spacing apart
     bottom_left = snap(drain_x - offset)
@@ -167,12 +193,11 @@ def draw_tree(canvas, ring_inner, bottom, top, tail, drain_x, last_track, names)
                               transistor.length, pad=pad,
                               pad_span=(snap(x - LOWER_PAD / 2), snap(x + LOWER_PAD / 2)))
 
-    # Tail, its drain over the bottom source
-    ring_side = Box(ring_inner.right, ring_inner.bottom, ring_inner.right + row.ring_width, ring_inner.top)
-    tail_left = snap(lower["bottom"].right.centre_x - offset)
-    tail_device = draw_tail(canvas, tail, tail_left, UPPER_BOTTOM, ring_side, source="right")
-    if max(tail_device.active.right, lower["top"].active.right) > edge:
-        raise ValueError(f"the tail or the lower pair passes x = {edge}, pSD.d from the ring")
+    # Tail at the right end, clear of the lower pair
+    tail_device = draw_end_tail(canvas, tail, ring_inner)
+    if lower["top"].active.right + rules("Act.b") > tail_device.active.left:
+        raise ValueError(f"the lower pair reaches x = {lower['top'].active.right}, into the tail at "
+                         f"{tail_device.active.left}")
 
     # Tail node
     join(canvas, lower["bottom"].right, tail_device.left)

@@ -14,7 +14,7 @@ from rampart.layout.stage import draw_loads, draw_output, join
 from rampart.layout.tree import bottom_drain, draw_tree, draw_upper, input_pin, output_tracks, tie
 
 NAME = "rampart_and2_1"
-SITES = 14
+SITES = 21
 
 
 def build():
@@ -26,7 +26,7 @@ def build():
     load_inverse, load_true = draw_loads(canvas, cell, devices["XM6"], devices["XM7"])
 
     # A pair
-    first, _, third, fourth = output_tracks(canvas, (load_inverse, load_true), devices["XM1"])
+    first, _, third, fourth = output_tracks(canvas, (load_inverse, load_true), devices["XM1"], devices["XM4"])
     xm1 = draw_upper(canvas, devices["XM1"], third, "left")
     xm2 = draw_upper(canvas, devices["XM2"], fourth, "right")
 

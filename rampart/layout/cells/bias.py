@@ -1,17 +1,22 @@
 # rampart_bias layout
-"""The replica bias block in four zones, left to right.
+"""The replica bias block in six zones, left to right.
 
 Replica: four copies of a stage's conducting branch, each a load in its own
-island in the NWell band above a pair device and a tail below the tracks, as
-in BUF. Below the copies lie the output mirror, the VBN diode and the VPC
-sink.
+island in the NWell band, and below the tracks a tail as large as a stage's
+and a pair device, as in BUF.
 Amplifier: the input pair above the tracks, and below them the tail with the
 folding sources' sink, the two of one size.
+Mirror: the output mirror in two rows below the tracks, and the VBN diode
+and the VPC sink above them.
 VDD island: the PMOS whose bulk is VDD, in two rows across the tracks.
 Capacitor: the VBP capacitor in an island of its own, across the tracks.
+Leakage twin: an island of the capacitor's outline on MA with nothing in it,
+whose junction leaks what the capacitor's well leaks from VBP, so that the
+output mirror sees the same leakage on both sides.
 
 Metal1 runs vertically and crosses the tracks, Metal2 carries the short
-horizontal lanes, and Metal3 carries MA, VPC and VPF to the VDD island.
+horizontal lanes, and Metal3 carries MA, VPC and VPF to the VDD island and
+MA on to the leakage twin.
 """
 
 from rampart.layout.devices import draw_mos, source_drain_length
@@ -21,21 +26,25 @@ from rampart.layout.schematic import read_devices
 from rampart.layout.stage import PIN_TOP, PIN_WIDTH, draw_load, load_island_size
 
 NAME = "rampart_bias"
-SITES = 89
+SITES = 136
 
 # Replica copies, their loads, pair devices and tails, left to right
 LOADS = ("XM17", "XM18", "XM19", "XM20")
 PAIR_DEVICES = ("XM21", "XM22", "XM23", "XM24")
 TAILS = ("XM25", "XM26", "XM27", "XM28")
 
-# Rows of NMOS below the tracks: the mirror's two rows, then the replica row
+# Rows of NMOS below the tracks: the mirror's two rows, and the replica's pair devices
 MIRROR_LOW = 1.30
 MIRROR_HIGH = 3.22
-REPLICA_ROW = 4.76
+REPLICA_ROW = 3.50
 
-# Left ends of the mirror's rows and of the small NMOS
-MIRROR_LEFT = 1.40
+# Room between a replica tail and its pair device, and the shift of the mirror's upper row
+REPLICA_GAP = 0.30
 MIRROR_SHIFT = 1.00
+
+# Mirror zone: its gap from the amplifier, and the VBN diode and the VPC sink above the tracks
+MIRROR_GAP = 0.66
+SMALL_BOTTOM = 7.40
 SMALL_GAP = 0.66
 
 # Amplifier zone: the pair's top just below the top ring's implant, the tail's row at the bottom
@@ -53,6 +62,7 @@ VPC_LANE = 4.30
 VPF_CONTACT = 4.90
 FB_LANE = 7.30
 FA_LANE = 7.80
+VPC_STACK = 8.45
 VPF_TRUNK = 0.70
 VPC_TRUNK = 1.95
 MA_TRUNK = 9.60
@@ -171,11 +181,15 @@ def draw_replica(canvas, devices):
         gap_x = snap(well_left + island_width + row.island_spacing / 2)
         sd = source_drain_length(rules)
         pair_left = snap(gap_x - devices[pair_name].length / 2 - sd)
-        tail_left = snap(pair_left + shared_step(rules) - 2 * sd - devices[tail_name].length)
-        chain = draw_chain(canvas, devices, (tail_name, pair_name), "nmos", tail_left, REPLICA_ROW, "top")
-        tail, pair = chain[tail_name], chain[pair_name]
+        pair = draw_chain(canvas, devices, (pair_name,), "nmos", pair_left, REPLICA_ROW, "top")[pair_name]
 
-        # Tail source down to the ring, over the mirror's gates
+        # Tail from the bottom ring up, its drain beside the pair device's source
+        tail_left = snap(pair_left - REPLICA_GAP - 2 * sd - devices[tail_name].length)
+        tail_bottom = snap(row.ring_width + rules("pSD.c1") + rules("pSD.j"))
+        tail = draw_chain(canvas, devices, (tail_name,), "nmos", tail_left, tail_bottom, "top")[tail_name]
+        canvas.rect("Metal1", tail.right.left, pair.left.bottom, pair.left.right, pair.left.top)
+
+        # Tail source down to the ring
         canvas.rect("Metal1", tail.left.left, row.ring_width - 0.01, tail.left.right, tail.left.top)
 
         # Tail gate up to VBN in Metal2
@@ -208,17 +222,17 @@ def draw_replica(canvas, devices):
     return islands, rep_x, pair
 
 
-def draw_mirror(canvas, devices):
-    """Draw the output mirror in two rows below the replica copies; return both devices."""
+def draw_mirror(canvas, devices, start):
+    """Draw the output mirror in two rows below the tracks from x = start; return both devices."""
     rules = canvas.rules
     row = rules.row
     sd = source_drain_length(rules)
     low = devices["XM15"]
     high = devices["XM16"]
     reach = snap(1.75)
-    lower = draw_mos(canvas, "XM15", "nmos", MIRROR_LEFT, MIRROR_LOW, low.width, low.length, pad="top",
-                     pad_span=(snap(MIRROR_LEFT + sd + 0.25), snap(MIRROR_LEFT + sd + reach)))
-    left = snap(MIRROR_LEFT + MIRROR_SHIFT)
+    lower = draw_mos(canvas, "XM15", "nmos", start, MIRROR_LOW, low.width, low.length, pad="top",
+                     pad_span=(snap(start + sd + 0.25), snap(start + sd + reach)))
+    left = snap(start + MIRROR_SHIFT)
     upper = draw_mos(canvas, "XM16", "nmos", left, MIRROR_HIGH, high.width, high.length, pad="bottom",
                      pad_span=(snap(left + sd + 0.25), snap(left + sd + reach)))
 
@@ -238,27 +252,33 @@ def draw_mirror(canvas, devices):
 
 
 def draw_small(canvas, devices, left):
-    """Draw the VBN diode and the VPC sink in the mirror's lower row; return the VPC drain column."""
+    """Draw the VBN diode and the VPC sink above the tracks, their sources up to the top ring.
+
+    Return the VPC drain column.
+    """
     rules = canvas.rules
     row = rules.row
-    chain = draw_chain(canvas, devices, ("XM3", "XM4"), "nmos", left, MIRROR_LOW, "top")
+    diode = draw_chain(canvas, devices, ("XM3",), "nmos", left, SMALL_BOTTOM, "bottom")["XM3"]
+    sink_left = snap(diode.active.right + SMALL_GAP)
+    sink = draw_chain(canvas, devices, ("XM4",), "nmos", sink_left, SMALL_BOTTOM, "bottom")["XM4"]
 
-    # Diode: XM3's drain to its gate
-    column = chain["XM3"].left
-    canvas.rect("Metal1", column.left, column.top - 0.01, chain["XM3"].gate_pad.left + 0.01,
-                chain["XM3"].gate_pad.top)
+    # Diode: XM3's drain down to its gate contacts
+    column = diode.left
+    canvas.rect("Metal1", column.left, diode.gate_pad.bottom, column.right, column.bottom + 0.01)
+    canvas.rect("Metal1", column.left, diode.gate_pad.bottom, diode.gate_pad.left + 0.01, diode.gate_pad.top)
 
-    # Shared source to the ring
-    shared = chain["XM3"].right
-    canvas.rect("Metal1", shared.left, row.ring_width - 0.01, shared.right, shared.bottom + 0.01)
+    # Sources up to the top ring
+    for device in (diode, sink):
+        canvas.rect("Metal1", device.right.left, device.right.top - 0.01, device.right.right,
+                    row.top_ring_bottom + 0.01)
 
-    # Both gates up to VBN, between the replica's copies
-    for name in ("XM3", "XM4"):
-        pad = chain[name].gate_pad
-        x = snap(pad.centre_x)
-        vertical(canvas, "Metal1", x, pad.bottom, row.vbn_track_y + 0.15)
+    # Both gates down to VBN
+    for device in (diode, sink):
+        pad = device.gate_pad
+        x = snap(pad.right - 0.20)
+        vertical(canvas, "Metal1", x, row.vbn_track_y - 0.15, pad.top)
         canvas.via1(x, row.vbn_track_y)
-    return chain["XM4"].right
+    return sink.left
 
 
 # Amplifier zone
@@ -376,6 +396,16 @@ def draw_capacitor(canvas, device, well_left):
     return capacitor, island
 
 
+def draw_twin(canvas, model, well_left):
+    """Draw an island of the model island's outline, its closed ring and nothing inside; return it."""
+    frame = canvas.rules.hardening.guard_ring_width + canvas.rules("NW.e")
+    width = model.well.right - model.well.left
+    height = model.well.top - model.well.bottom
+    inner = Box(well_left + frame, model.well.bottom + frame, well_left + width - frame,
+                model.well.bottom + height - frame)
+    return draw_island(canvas, inner)
+
+
 def build():
     canvas = Canvas(NAME)
     rules = canvas.rules
@@ -386,12 +416,15 @@ def build():
 
     # Replica zone
     islands, rep_x, last_pair = draw_replica(canvas, devices)
-    mirror_low, mirror_high = draw_mirror(canvas, devices)
-    vpc_column = draw_small(canvas, devices, snap(mirror_high.active.right + SMALL_GAP))
 
     # Amplifier zone, right of the last copy's REP column
     pair, lower = draw_amplifier(canvas, devices, snap(last_pair.right.right + PAIR_GAP))
     fa, fb = pair["XM9"].left, pair["XM10"].right
+
+    # Mirror zone, right of the amplifier
+    mirror_left = snap(max(pair["XM10"].active.right, lower["XM8"].active.right) + MIRROR_GAP)
+    mirror_low, mirror_high = draw_mirror(canvas, devices, mirror_left)
+    vpc_column = draw_small(canvas, devices, snap(mirror_left + SMALL_GAP))
 
     # REP up to the pair's gate from below, clear of FA, and the last island's ring to it in Metal2
     rep_column = last_pair.right
@@ -409,7 +442,7 @@ def build():
     pin_pad(canvas, "VSWREF", x, snap(PIN_TOP - 0.60))
 
     # VDD island
-    island_left = snap(max(pair["XM10"].active.right, lower["XM8"].active.right) + rules("NW.d"))
+    island_left = snap(max(mirror_low.active.right, mirror_high.active.right) + rules("NW.d"))
     upper_rows = draw_vdd_island(canvas, devices, island_left)
     low_row, high_row, vdd_island = upper_rows
     inner = vdd_island.ring_inner
@@ -442,7 +475,8 @@ def build():
     left_x = snap(left_gate.centre_x)
     vertical(canvas, "Metal1", left_x, left_gate.bottom, VPC_LANE + 0.15)
     lane(canvas, VPC_LANE, left_x, vpc_x)
-    vpc_start = (snap(vpc_column.centre_x), snap(vpc_column.centre_y))
+    canvas.rect("Metal1", vpc_column.left, vpc_column.top - 0.01, vpc_column.right, VPC_STACK + 0.15)
+    vpc_start = (snap(vpc_column.centre_x), VPC_STACK)
     trunk(canvas, [vpc_start, (vpc_start[0], VPC_TRUNK), (left_x, VPC_TRUNK), (left_x, VPC_LANE)])
 
     # VPF: XM7's diode, the folding sources' gates and XM6's drain
@@ -484,12 +518,19 @@ def build():
     # Capacitor, VBP in its ring, its gate up to VDD in Metal2
     capacitor_left = snap(vdd_island.well.right + row.island_spacing)
     capacitor, capacitor_island = draw_capacitor(canvas, devices["XM29"], capacitor_left)
-    if capacitor_island.well.right + row.island_inset > cell.right:
-        raise ValueError(f"{NAME}: the capacitor's island does not fit {SITES} sites")
     ring = capacitor_island.ring_outer
     canvas.via1(snap(ring.left + width / 2), row.vbp_track_y)
     gate_x = snap(capacitor.gate_pad.centre_x)
     canvas.via1(gate_x, capacitor.gate_pad.centre_y)
     canvas.rect("Metal2", gate_x - 0.10, capacitor.gate_pad.centre_y, gate_x + 0.10, row.vdd_via_y)
     canvas.via1(gate_x, row.vdd_via_y)
+
+    # Leakage twin on MA, fed from the MA trunk over the capacitor in Metal3
+    twin = draw_twin(canvas, capacitor_island, snap(capacitor_island.well.right + row.island_spacing))
+    if twin.well.right + row.island_inset > cell.right:
+        raise ValueError(f"{NAME}: the leakage twin does not fit {SITES} sites")
+    twin_x = snap(twin.ring_outer.left + width / 2)
+    horizontal(canvas, "Metal3", MA_TRUNK, ma_end[0] - 0.10, twin_x + 0.10)
+    stack(canvas, twin_x, MA_TRUNK)
+    canvas.label("Metal1.text", "MA", twin_x, snap(twin.ring_outer.centre_y))
     return canvas

@@ -1,60 +1,59 @@
 # rampart_buf_1 layout
-"""One input pair on a tail, and two loads in their islands."""
+"""One input pair about the centre, the tail at the right end, and two loads in their islands."""
 
 from rampart.layout.devices import source_drain_length
 from rampart.layout.draw import Canvas, snap
 from rampart.layout.row import draw_row_frame
 from rampart.layout.schematic import read_devices
-from rampart.layout.stage import draw_loads, draw_nmos, draw_output, draw_pin, draw_tail, nearest_track
+from rampart.layout.stage import draw_end_tail, draw_loads, draw_nmos, draw_output, draw_pin, nearest_track
+from rampart.layout.tree import contact_offset
 
 NAME = "rampart_buf_1"
-SITES = 14
+SITES = 20
+
+# Gap between the pair's two actives, which keeps the drains pair_spacing apart and more
+PAIR_GAP = 2.18
 
 
 def build():
     canvas = Canvas(NAME)
     rules = canvas.rules
     devices = read_devices(NAME)
-    cell, ring_inner, vss, vdd = draw_row_frame(canvas, SITES)
+    cell, ring_inner, _, _ = draw_row_frame(canvas, SITES)
     centre = cell.centre_x
     contacted = source_drain_length(rules)
 
     # Loads
     load_negative, load_positive = draw_loads(canvas, cell, devices["XM4"], devices["XM5"])
 
-    # Tail
-    tail = devices["XM3"]
-    tail_bottom = 1.40
-    tail_length = 2 * contacted + tail.length
-    tail_left = snap(centre - tail_length / 2)
-    tail_device = draw_tail(canvas, tail, tail_left, tail_bottom, vss)
+    # Tail at the right end
+    tail_device = draw_end_tail(canvas, devices["XM3"], ring_inner)
 
-    # Input pair
+    # Input pair about the centre, drains outside on tracks, about PAIR_GAP between the sources
     pair_bottom = 3.50
     pair = devices["XM1"]
     pair_length = 2 * contacted + pair.length
-    shared_x = tail_device.right.centre_x
-    negative_left = snap(shared_x - 0.15 - pair_length - 2.18)
-    positive_left = snap(shared_x - 0.15)
+    offset = contact_offset(rules)
+    negative_track = nearest_track(rules, centre - PAIR_GAP / 2 - pair_length + offset)
+    positive_track = nearest_track(rules, centre + PAIR_GAP / 2 + pair_length - offset)
+    negative_left = snap(negative_track - offset)
+    positive_left = snap(positive_track + offset - pair_length)
     negative = draw_nmos(canvas, pair, negative_left, pair_bottom)
     positive = draw_nmos(canvas, devices["XM2"], positive_left, pair_bottom)
 
-    # Tail node
-    wire_bottom = snap(tail_device.gate_pad.top + 0.20)
-    wire_top = snap(wire_bottom + 0.30)
-    canvas.rect("Metal1", tail_device.right.left, tail_device.right.bottom,
-                tail_device.right.right, wire_top)
-    canvas.rect("Metal1", negative.right.left, wire_bottom, positive.left.right, wire_top)
+    # Tail node, below the pair across to the tail's drain
+    wire_top = snap(pair_bottom - rules("M1.b"))
+    wire_bottom = snap(wire_top - 0.30)
+    canvas.rect("Metal1", negative.right.left, wire_bottom, tail_device.left.right, wire_top)
     canvas.rect("Metal1", negative.right.left, wire_bottom, negative.right.right, pair_bottom + 0.01)
     canvas.rect("Metal1", positive.left.left, wire_bottom, positive.left.right, pair_bottom + 0.01)
 
-    # Outputs up to the rings
-    for device, load, name, side in ((negative, load_negative, "Y_N", -1),
-                                     (positive, load_positive, "Y", 1)):
-        column = device.left if side < 0 else device.right
-        draw_output(canvas, name, column, load.island, nearest_track(rules, column.centre_x + side * 0.30))
+    # Outputs up to the rings, on the drains' tracks
+    draw_output(canvas, "Y_N", negative.left, load_negative.island, negative_track)
+    draw_output(canvas, "Y", positive.right, load_positive.island, positive_track)
 
-    # Inputs
-    for device, name in ((negative, "A"), (positive, "A_N")):
-        draw_pin(canvas, name, nearest_track(rules, device.gate_pad.centre_x), device.gate_pad.top - 0.01)
+    # Inputs two tracks inside the outputs, over the gate contacts
+    pitch = rules.kit.pitch("Metal2")
+    draw_pin(canvas, "A", snap(negative_track + 2 * pitch), negative.gate_pad.top - 0.01, negative.gate_pad)
+    draw_pin(canvas, "A_N", snap(positive_track - 2 * pitch), positive.gate_pad.top - 0.01, positive.gate_pad)
     return canvas

@@ -17,7 +17,7 @@ from rampart.layout.stage import OUTPUT_PIN_BOTTOM, draw_loads, draw_output, dra
 from rampart.layout.tree import bottom_drain, cross, draw_tree, draw_upper, input_pin, output_tracks, rise, tie
 
 NAME = "rampart_dlat_1"
-SITES = 14
+SITES = 21
 
 
 def build():
@@ -29,7 +29,8 @@ def build():
     load_inverse, load_true = draw_loads(canvas, cell, devices["XM8"], devices["XM9"])
 
     # Upper row
-    first, second, third, fourth = output_tracks(canvas, (load_inverse, load_true), devices["XM1"])
+    first, second, third, fourth = output_tracks(canvas, (load_inverse, load_true), devices["XM1"],
+                                                  devices["XM5"])
     xm1 = draw_upper(canvas, devices["XM1"], first, "left")
     xm4 = draw_upper(canvas, devices["XM4"], second, "right")
     xm3 = draw_upper(canvas, devices["XM3"], third, "left")

@@ -17,7 +17,7 @@ from rampart.layout.stage import OUTPUT_PIN_BOTTOM, draw_loads, draw_output, dra
 from rampart.layout.tree import bottom_drain, cross, draw_tree, draw_upper, input_pin, output_tracks, tie
 
 NAME = "rampart_xor2_1"
-SITES = 14
+SITES = 21
 
 
 def build():
@@ -29,7 +29,8 @@ def build():
     load_true, load_inverse = draw_loads(canvas, cell, devices["XM9"], devices["XM8"])
 
     # Upper row
-    first, second, third, fourth = output_tracks(canvas, (load_true, load_inverse), devices["XM1"])
+    first, second, third, fourth = output_tracks(canvas, (load_true, load_inverse), devices["XM1"],
+                                                  devices["XM5"])
     xm1 = draw_upper(canvas, devices["XM1"], first, "left")
     xm3 = draw_upper(canvas, devices["XM3"], second, "right")
     xm4 = draw_upper(canvas, devices["XM4"], third, "left")
