@@ -102,6 +102,7 @@ Cell                Sites  Content
 ==================  =====  ========================================================================
 ``rampart_buf_1``   20     Y = A, Y_N = !A. One pair (1 by 1 um), a tail (3.6 by 7.2 um), two loads (0.3 by 9 um)
 ``rampart_and2_1``  21     Y = A & B, Y_N = !(A & B). The B pair (0.3 by 12 um) on a tail, the A pair (1 by 1 um) on its B branch, two loads
+``rampart_or2_1``   21     Y = A | B, Y_N = !(A | B). AND2's tree with every rail exchanged, drawn as its own cell: the B_N pair on a tail, the A pair on its B_N branch, two loads
 ``rampart_xor2_1``  21     Y = A ^ B, Y_N = !(A ^ B). The B pair on a tail, an A pair on each of its branches, crossed over to the outputs, two loads
 ``rampart_dlat_1``  21     Q follows D while CLK is high and holds while it is low. The CLK pair on a tail, the D pair and the cross-coupled hold pair on its branches, two loads
 ``rampart_bias``    136    the replica bias block: four replica copies, the amplifier, a 6.6 by 16.4 um VBP capacitor and its leakage twin (see Bias block)
@@ -128,9 +129,9 @@ The cells are 43 to 50% larger, and their crossing delay at fan-out 4 is about 3
 Two-level trees
 ~~~~~~~~~~~~~~~
 
-AND2, XOR2 and the latch stack one pair on another. The lower pair sits on the tail and the upper pairs on its drains. The lower device's drain-source voltage is then the difference of the two pairs' gate-source voltages, so the lower pair is drawn weaker than the upper one, longer and narrower, never wider (R1). The upper pairs are BUF's 1 by 1 um devices, and the lower pair is 0.3 um wide.
+AND2, OR2, XOR2 and the latch stack one pair on another. The lower pair sits on the tail and the upper pairs on its drains. The lower device's drain-source voltage is then the difference of the two pairs' gate-source voltages, so the lower pair is drawn weaker than the upper one, longer and narrower, never wider (R1). The upper pairs are BUF's 1 by 1 um devices, and the lower pair is 0.3 um wide.
 
-``make sizing`` runs ``benches/sizing/sweep.py``, which sweeps the lower pair's length on the schematics inside the bias fixture, over every input state and both latch states. The table gives the least drain-source voltage of the conducting lower device, in units of UT at each corner's temperature. The three cells gave the same figures to two decimals, because the state that sets the least voltage is the same one in each.
+``make sizing`` runs ``benches/sizing/sweep.py``, which sweeps the lower pair's length on the schematics inside the bias fixture, over every input state and both latch states. The table gives the least drain-source voltage of the conducting lower device, in units of UT at each corner's temperature. The four cells gave the same figures to two decimals, because the state that sets the least voltage is the same one in each.
 
 =====================  =====  =====  =====  =====  =====  =====
 Corner                 4 um   6 um   8 um   10 um  12 um  16 um
@@ -150,7 +151,7 @@ Ports
 Port        Direction  Meaning
 ==========  =========  ===============================================================
 A, A_N      input      the input pair, at the logic levels above
-B, B_N      input      the second input pair of AND2 and XOR2
+B, B_N      input      the second input pair of AND2, OR2 and XOR2
 D, D_N      input      the data pair of the latch
 CLK, CLK_N  input      the clock pair of the latch, open while CLK is high
 Y, Y_N      output     the output pair, Y_N the inverse of Y

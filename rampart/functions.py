@@ -9,6 +9,7 @@ follows the data while the enable is high and holds while it is low.
 FUNCTIONS = {
     "rampart_buf_1": {"Y": "A"},
     "rampart_and2_1": {"Y": "A & B"},
+    "rampart_or2_1": {"Y": "A | B"},
     "rampart_xor2_1": {"Y": "A ^ B"},
     "rampart_dlat_1": {"Q": "D"},
 }

@@ -15,7 +15,7 @@ from rampart.rules import table
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ["rampart_and2_1", "rampart_bias", "rampart_buf_1", "rampart_dlat_1", "rampart_end",
-         "rampart_fill_1", "rampart_xor2_1"]
+         "rampart_fill_1", "rampart_or2_1", "rampart_xor2_1"]
 
 
 def run(command, folder=ROOT, environment=None):

@@ -31,6 +31,7 @@ LIBRARY = {
     "rampart_dlat_1": (3, ["CLK/CLK_N", "D/D_N", "Q_N/Q"]),
     "rampart_end": (1, []),
     "rampart_fill_1": (1, []),
+    "rampart_or2_1": (3, ["A_N/A", "B/B_N"]),
     "rampart_xor2_1": (3, ["A/A_N", "A/A_N", "B/B_N"]),
 }
 

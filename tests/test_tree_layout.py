@@ -1,5 +1,5 @@
 # Two-level cell layout tests
-"""Checks the drawn AND2, XOR2 and DLAT against the row template and the hardening rules, from their GDS."""
+"""Checks the drawn AND2, OR2, XOR2 and DLAT against the row template and the hardening rules, from their GDS."""
 
 import pytest
 from support import check_islands, check_pairs, check_pins, check_size, draw
@@ -10,6 +10,8 @@ SITES = 21
 CELLS = {
     "rampart_and2_1": (("A", "A_N", "B", "B_N", "Y", "Y_N"),
                        [("A", "A_N"), ("B", "B_N")]),
+    "rampart_or2_1": (("A", "A_N", "B", "B_N", "Y", "Y_N"),
+                      [("A", "A_N"), ("B", "B_N")]),
     "rampart_xor2_1": (("A", "A_N", "B", "B_N", "Y", "Y_N"),
                        [("A", "A_N"), ("A", "A_N"), ("B", "B_N")]),
     "rampart_dlat_1": (("D", "D_N", "CLK", "CLK_N", "Q", "Q_N"),

@@ -35,6 +35,24 @@ module rampart_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
   endspecify
 endmodule
 
+module rampart_or2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
+  input A, A_N, B, B_N, VBN, VBP;
+  output Y, Y_N;
+  assign Y = A | B;
+  assign Y_N = ~(A | B);
+
+  specify
+    (A => Y) = (888.0, 525.0);
+    (A_N => Y) = (888.0, 525.0);
+    (B => Y) = (982.9, 616.9);
+    (B_N => Y) = (982.9, 616.9);
+    (A => Y_N) = (939.3, 551.1);
+    (A_N => Y_N) = (939.3, 551.1);
+    (B => Y_N) = (989.7, 600.3);
+    (B_N => Y_N) = (989.7, 600.3);
+  endspecify
+endmodule
+
 module rampart_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
   input A, A_N, B, B_N, VBN, VBP;
   output Y, Y_N;

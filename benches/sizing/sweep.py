@@ -1,5 +1,5 @@
 # Lower pair sizing sweep
-"""Sweeps the lower pair's length of AND2, XOR2 and DLAT on their schematics.
+"""Sweeps the lower pair's length of AND2, OR2, XOR2 and DLAT on their schematics.
 
     python benches/sizing/sweep.py [--out build/sizing]
 
@@ -21,7 +21,7 @@ from pathlib import Path
 from rampart import bench
 from rampart.characterise.session import Corner, header, spice_init
 
-CELLS = ("rampart_and2_1", "rampart_xor2_1", "rampart_dlat_1")
+CELLS = ("rampart_and2_1", "rampart_or2_1", "rampart_xor2_1", "rampart_dlat_1")
 LENGTHS = (4, 6, 8, 10, 12, 16)
 CORNERS = (Corner("slow_1p08V_m40C", "ss", 1.08, -40), Corner("slow_1p08V_125C", "ss", 1.08, 125),
            Corner("typ_1p20V_m40C", "tt", 1.2, -40), Corner("typ_1p20V_125C", "tt", 1.2, 125))

@@ -4,7 +4,8 @@
 The A pair stands on the upper row's third and fourth output tracks, Y_N's
 island on the left and Y's on the right. N joins the A pair's sources and
 XM3's drain on the high lane. Y runs from XM2's drain up into its island and
-down to XM4's drain along the low lane.
+down to XM4's drain along the low lane. OR2 is the same tree with every rail
+exchanged, so draw() takes the names of the rails.
 """
 
 from rampart.layout.draw import Canvas
@@ -16,13 +17,17 @@ from rampart.layout.tree import bottom_drain, draw_tree, draw_upper, input_pin, 
 NAME = "rampart_and2_1"
 SITES = 21
 
+# Rails of the tree by their place in AND2
+RAILS = {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "Y": "Y", "Y_N": "Y_N"}
 
-def build():
-    canvas = Canvas(NAME)
-    devices = read_devices(NAME)
+
+def draw(name, rails):
+    """Draw the tree of the named cell, whose rails in AND2's places are given by rails."""
+    canvas = Canvas(name)
+    devices = read_devices(name)
     cell, ring_inner, _, _ = draw_row_frame(canvas, SITES)
 
-    # Loads, Y_N on the left
+    # Loads, AND2's Y_N on the left
     load_inverse, load_true = draw_loads(canvas, cell, devices["XM6"], devices["XM7"])
 
     # A pair
@@ -33,18 +38,22 @@ def build():
     # B pair and tail
     drain_x = bottom_drain(canvas.rules, first, devices["XM1"])
     tree = draw_tree(canvas, ring_inner, devices["XM4"], devices["XM3"], devices["XM5"], drain_x,
-                     fourth, ("B_N", "B"))
+                     fourth, (rails["B_N"], rails["B"]))
 
     # N on the high lane
     tie(canvas, tree.high, [xm1.right, xm2.left, tree.top.left])
 
-    # Outputs up to the rings, Y also down to XM4's drain
-    inverse_pin = draw_output(canvas, "Y_N", xm1.left, load_inverse.island, third)
-    true_pin = draw_output(canvas, "Y", xm2.right, load_true.island, fourth)
+    # Outputs up to the rings, AND2's Y also down to XM4's drain
+    inverse_pin = draw_output(canvas, rails["Y_N"], xm1.left, load_inverse.island, third)
+    true_pin = draw_output(canvas, rails["Y"], xm2.right, load_true.island, fourth)
     tie(canvas, tree.low, [tree.bottom.left, xm2.right])
 
     # Inputs
     columns = [xm1.left, xm2.right, inverse_pin, true_pin]
-    input_pin(canvas, "A", [xm1], columns)
-    input_pin(canvas, "A_N", [xm2], columns)
+    input_pin(canvas, rails["A"], [xm1], columns)
+    input_pin(canvas, rails["A_N"], [xm2], columns)
     return canvas
+
+
+def build():
+    return draw(NAME, RAILS)
