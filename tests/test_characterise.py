@@ -275,3 +275,61 @@ def test_row_without_a_chain_figure_fails():
     with pytest.raises(table.TableError, match="no figure"):
         table.row("rampart_buf_1", "typ_1p20V_27C", 254.0,
                   {"levels": {"swing": 0.3, "high": 0.0, "current": 1e-8}, "chain": {}})
+
+
+# Greatest load of an output
+
+def transitions(last):
+    """Return one arc's transition tables, linear in the load, reaching last at the greatest load."""
+    row = np.linspace(1e-6, last, len(LOADS))
+    table_ = np.tile(row, (len(SLEWS), 1))
+    return {"rise_transition": table_, "fall_transition": table_ * 0.5}
+
+
+def test_max_capacitance_within_the_greatest_slew_keeps_the_greatest_load():
+    found = liberty.max_capacitance([transitions(SLEWS[-1] * 0.99)], "Y", "case")
+    print(f"transition up to 99% of the greatest slew: max_capacitance {found * 1e15:g} fF")
+    assert found == LOADS[-1]
+
+
+def test_max_capacitance_just_past_the_greatest_slew_is_interpolated():
+    last = SLEWS[-1] * 1.01
+    found = liberty.max_capacitance([transitions(last)], "Y", "case")
+    row = np.linspace(1e-6, last, len(LOADS))
+    hand = LOADS[-2] + (SLEWS[-1] - row[-2]) * (LOADS[-1] - LOADS[-2]) / (row[-1] - row[-2])
+    print(f"transition up to 101% of the greatest slew: {found * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF")
+    assert found == pytest.approx(hand, rel=1e-9)
+    assert LOADS[-2] < found < LOADS[-1]
+
+
+@pytest.mark.parametrize("order", [(1.5, 1.2), (1.2, 1.5)])
+def test_max_capacitance_takes_the_least_of_two_arcs_in_both_orders(order):
+    arcs = [transitions(SLEWS[-1] * factor) for factor in order]
+    found = liberty.max_capacitance(arcs, "Y", "case")
+    alone = min(liberty.max_capacitance([arc], "Y", "case") for arc in arcs)
+    print(f"arcs reaching {order} of the greatest slew: {found * 1e15:.3f} fF, least alone {alone * 1e15:.3f} fF")
+    assert found == alone == liberty.max_capacitance([transitions(SLEWS[-1] * 1.5)], "Y", "case")
+
+
+@pytest.mark.parametrize("change, says", [("missing", "missing or garbled"), ("nan", "missing or garbled"),
+                                          ("slow", "past the greatest slew")])
+def test_max_capacitance_of_a_bad_table_fails(change, says):
+    arc = transitions(SLEWS[-1])
+    if change == "missing":
+        del arc["rise_transition"]
+    elif change == "nan":
+        arc["rise_transition"] = arc["rise_transition"].copy()
+        arc["rise_transition"][1, 2] = np.nan
+    else:
+        arc["rise_transition"] = arc["rise_transition"] + SLEWS[-1]
+    print(f"max_capacitance of a table with a {change} transition")
+    with pytest.raises(liberty.LibertyError, match=says):
+        liberty.max_capacitance([arc], "Y", "case")
+
+
+def test_latch_groups_name_both_rails():
+    text = "\n".join(liberty.latch_groups(cell("rampart_dlat_1")))
+    print(text)
+    assert 'enable : "CLK & !CLK_N";' in text
+    assert 'data_in : "D & !D_N";' in text and 'data_in : "D_N & !D";' in text
+    assert cell("rampart_dlat_1").function("Q_N") == "IQB"

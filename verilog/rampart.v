@@ -84,11 +84,14 @@ module rampart_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
   output Q, Q_N;
   reg IQ;
   wire IQN = ~IQ;
+  always @* if (CLK & ~CLK_N) IQ = D & ~D_N;
 
-  always @* if (CLK) IQ = D;
+  reg IQB;
+  wire IQBN = ~IQB;
+  always @* if (CLK & ~CLK_N) IQB = D_N & ~D;
 
   assign Q = IQ;
-  assign Q_N = IQN;
+  assign Q_N = IQB;
 
   specify
     (D => Q) = (1102.9, 634.9);

@@ -50,9 +50,10 @@ class Cell:
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
     def function(self, pin):
-        """Return an output's function in Liberty's syntax; a latch's outputs are its state IQ and IQN."""
+        """Return an output's function in Liberty's syntax; a latch's outputs are the states IQ and IQB
+        of its two latch groups, one for each rail."""
         if self.latch:
-            return "IQN" if pin.endswith("_N") else "IQ"
+            return "IQB" if pin.endswith("_N") else "IQ"
         if pin.endswith("_N") and pin[:-2] in self.functions:
             return f"!({self.functions[pin[:-2]]})" if len(self.inputs) > 1 else f"!{self.functions[pin[:-2]]}"
         return self.functions[pin]

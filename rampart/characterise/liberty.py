@@ -82,8 +82,7 @@ def cell_text(cell, measured, area):
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     if cell.latch:
-        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
-                  f'      data_in : "{cell.latch["data"]}";', "    }"]
+        lines += latch_groups(cell)
 
     # Pins in the schematic's order
     true_inputs = {rail: pin for pin in cell.inputs for rail in (pin, f"{pin}_N")}
@@ -100,6 +99,49 @@ def cell_text(cell, measured, area):
             raise LibertyError(f"{cell.name}: the port {port} is no pin of its function")
     lines.append("  }")
     return "\n".join(lines)
+
+
+def latch_groups(cell):
+    """Return a latch's two groups, IQ for the true output and IQB for its complement.
+
+    Each names both rails of the enable and the data, so that OpenSTA builds
+    latch arcs from D_N and CLK_N too and no combinational path through the
+    latch. The legal inputs are complementary, so "D & !D_N" is D. OpenSTA
+    gives an output on IQN the data's sense to IQ, so the complement has a
+    latch of its own, whose data is "D_N & !D".
+    """
+    data, enable = cell.latch["data"], cell.latch["enable"]
+    clocked = f"{enable} & !{enable}_N"
+    return ["    latch (IQ, IQN) {", f'      enable : "{clocked}";', f'      data_in : "{data} & !{data}_N";', "    }",
+            "    latch (IQB, IQBN) {", f'      enable : "{clocked}";', f'      data_in : "{data}_N & !{data}";',
+            "    }"]
+
+
+def max_capacitance(tables, rail, what):
+    """Return the greatest load, in F, at which every transition table of an output stays within the
+    library's greatest slew, by linear interpolation between the table's loads.
+
+    tables holds each arc's {name: slews by loads array} of the output. A
+    transition past the greatest slew at the least load fails.
+    """
+    limit = SLEWS[-1]
+    least = LOADS[-1]
+    for found in tables:
+        for name in ("rise_transition", "fall_transition"):
+            values = np.asarray(found.get(name), dtype=float)
+            if values.shape != (len(SLEWS), len(LOADS)) or not np.isfinite(values).all():
+                raise LibertyError(f"{what}: the {name} table of {rail} is missing or garbled")
+            for row in values:
+                if row[0] > limit:
+                    raise LibertyError(f"{what}: {rail}'s {name} at the least load, {row[0] * 1e6:.3g} us, "
+                                       f"is past the greatest slew of {limit * 1e6:.3g} us")
+                over = np.nonzero(row > limit)[0]
+                if over.size:
+                    after = over[0]
+                    load = LOADS[after - 1] + (limit - row[after - 1]) * (LOADS[after] - LOADS[after - 1]) / (
+                        row[after] - row[after - 1])
+                    least = min(least, load)
+    return least
 
 
 def input_pin(cell, rail, pin, measured):
@@ -163,12 +205,16 @@ def arcs_of(cell, rail):
 def output_pin(cell, rail, measured):
     """Return the lines of one output rail: its function, timing and internal energy."""
     tables, energies = measured.get("tables", {}), measured.get("energies", {})
-    lines = [f"    pin ({rail}) {{", "      direction : output;", f'      function : "{cell.function(rail)}";',
-             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-             f"      max_capacitance : {LOADS[-1] / CAPACITANCE:.6g};"]
     arcs = arcs_of(cell, rail)
     if not arcs:
         raise LibertyError(f"{cell.name}: no arc reaches {rail}")
+    for key, *_ in arcs:
+        if key not in tables:
+            raise LibertyError(f"{cell.name}: no tables of {key[1]} to {rail}")
+    limit = max_capacitance([tables[key] for key, *_ in arcs], rail, cell.name)
+    lines = [f"    pin ({rail}) {{", "      direction : output;", f'      function : "{cell.function(rail)}";',
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {limit / CAPACITANCE:.6g};"]
     for key, related, sense, kind, when in arcs:
         if key not in tables:
             raise LibertyError(f"{cell.name}: no tables of {key[1]} to {rail}")

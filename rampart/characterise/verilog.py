@@ -111,14 +111,14 @@ def module_text(cell):
     if outputs:
         lines.append(f"  output {', '.join(outputs)};")
 
-    # State of a latch
-    latches = children(cell, "latch")
-    if latches:
-        enable, data = latches[0][2].get("enable"), latches[0][2].get("data_in")
-        if not enable or not data:
-            raise VerilogError(f"{name}: its latch group has no enable or no data_in")
-        lines += ["  reg IQ;", "  wire IQN = ~IQ;", "", f"  always @* if ({verilog_function(enable)}) IQ = "
-                  f"{verilog_function(data)};", ""]
+    # State of each latch group
+    for latch in children(cell, "latch"):
+        states = [word.strip() for word in latch[1].split(",") if word.strip()]
+        enable, data = latch[2].get("enable"), latch[2].get("data_in")
+        if not states or not enable or not data:
+            raise VerilogError(f"{name}: a latch group has no state, no enable or no data_in")
+        lines += [f"  reg {states[0]};", *(f"  wire {state} = ~{states[0]};" for state in states[1:2]),
+                  f"  always @* if ({verilog_function(enable)}) {states[0]} = {verilog_function(data)};", ""]
 
     # Outputs and their paths
     paths, limits = [], []

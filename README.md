@@ -39,6 +39,10 @@ The sign-off's routed check compares each cell in that GDS with the cell as draw
 
 `flow/settings.tcl` holds the flow's settings. `BLOCK_ROWS` and `BLOCK_UTILIZATION` in the environment override two of them, the number of rows and the share of each row that the cells take.
 
+## Static timing
+
+The Liberty files describe each pair by its true rail and give the complement its own arcs. The latch's two groups name both rails of its enable and its data, `CLK & !CLK_N` and `D & !D_N`, which equal CLK and D for the legal, complementary inputs. OpenSTA then builds latch arcs from D, D_N, CLK and CLK_N, keeps the negative sense from D to Q_N and from D_N to Q, and runs no combinational path through the latch. It reports DLAT as a negative level-sensitive latch on CLK_N, so define your clock on the nets of both rails. Each output's max_capacitance keeps its transition within the library's greatest slew at its corner. `tests/test_sta.py` reads the committed Liberty in OpenSTA and checks these arcs.
+
 ## Hardening
 
 `make rulecheck` checks the guard rings and the pair spacing of every drawn cell on its GDS. `make hardening` runs the upset study. It strikes every node of BUF, AND2, XOR2, DLAT, the bias block and the kit's `sg13g2_dfrbp_1` with charge pulses of both polarities at -40 and 125 C, and writes `doc/hardening.rst`. It runs one ngspice per worker, as many workers as there are cores. After a change to a cell or to the bias block, run it and commit the new table, since `make hardening-check` reruns `rampart_buf_1` at 125 C and compares it with the committed one.
