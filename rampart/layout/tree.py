@@ -160,12 +160,10 @@ def draw_tree(canvas, ring_inner, bottom, top, tail, drain_x, last_track, names)
     gate's pin the second track beyond it.
     """
     rules = canvas.rules
-    row = rules.row
     spacing = rules("M1.b")
     offset = contact_offset(rules)
     half = column_half(rules)
     sd = source_drain_length(rules)
-    edge = snap(ring_inner.right - rules("pSD.c1") - rules("pSD.d"))
 
     # Rows and lanes, from the ring up
     bottom_y = snap(max(ring_inner.bottom + spacing + pad_metal_reach(rules),

@@ -11,7 +11,7 @@ exchanged, so draw() takes the names of the rails.
 from rampart.layout.draw import Canvas
 from rampart.layout.row import draw_row_frame
 from rampart.layout.schematic import read_devices
-from rampart.layout.stage import draw_loads, draw_output, join
+from rampart.layout.stage import draw_loads, draw_output
 from rampart.layout.tree import bottom_drain, draw_tree, draw_upper, input_pin, output_tracks, tie
 
 NAME = "rampart_and2_1"
