@@ -2,11 +2,11 @@
 
 PYTHON ?= python3
 OPENROAD ?= openroad
-CELLS := $(shell $(PYTHON) -m rampart.layout --list)
+CELLS := $(shell $(PYTHON) -m rampart.layout --list signoff/rampart.toml)
 STAMP = @date +%s > build/.stage
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage) )) s"
 
-.PHONY: all gds magic islands extracted lef lib characterise block views test pytest rulecheck hardening hardening-check mismatch signoff clean lock review references sizing
+.PHONY: all gds magic islands extracted lef lib characterise block views test pytest rulecheck hardening hardening-check mismatch signoff clean lock review references sizing reset
 
 all: lef islands lib block
 
@@ -131,3 +131,7 @@ references: islands
 # Lower pair's length against its drain-source voltage, on the schematics (R1)
 sizing:
 	$(PYTHON) benches/sizing/sweep.py
+
+# Reset of DFFR at ss, 1.08 V, 125 C on its extracted netlist, RST pulsed with CLK high and low
+reset: | build
+	$(PYTHON) -m rampart.bench reset --corner slow_1p08V_125C --out build

@@ -280,3 +280,65 @@ Part one's study left the stage's own tail and loads as the largest shares of th
 
 The reviewer also ran, on its own decks and with no problem found, the high level at 125 C with the larger islands (BUF 7.4 mV and AND2 and XOR2 11.6 mV below VDD at ss, 125 C, against 8.7, 15.5 and 15.4 mV before, since the longer loads take 87 mV more gate drive and then conduct more near VDD than the larger islands leak), the tail's drain-source voltage (at least 11 UT at ss, -40 C and 10 UT at 125 C), the lower pair's headroom (3.79 UT at ss, 125 C, unchanged), VDD - VBP (410.7 to 681.6 mV) and the phase margin with 64 stages (81 to 84 degrees). It did not run its cases on the drawn or extracted cells, the loop under mismatch, strikes on VBP or on the twin, settling at sf and fs, or the cells not drawn yet.
 
+
+Review of the full adder and the flip-flop with reset
+-----------------------------------------------------
+
+``rampart_fa_1`` and ``rampart_dffr_1`` are the project's own designs, since neither reference document draws a full adder or a reset at transistor level. Their plan went to one reviewer, who had the specification, the locked limits, the plan and the proposed schematics, and who worked cases with ngspice runs of its own on the schematics inside the bias fixture, with the kit's 43 um2 island diode on every load net. R16 is the plan's own finding on the reset. D1 to D8 are the reviewer's findings. Where a finding changed the design, the change is in ``cells/rampart_dffr_1.spice`` and ``rampart/layout/cells/dffr.py``, and the cover was run on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - with Q = 1 and a 5 us RST pulse while CLK is high, a slave clocked by CLK & !RST is closed and keeps 1, and so does the master
+     - serious
+     - a reset device beside the clock pair in both latches, and the master's D gated as D & !RST by a stage of AND2's tree
+     - ``make reset`` (``python -m rampart.bench reset``) on the extracted cell at ss, 1.08 V, 125 C, with Q clocked to 1 and RST pulsed once with CLK held high and once held low, which ``tests/test_bench_runs.py`` runs in CI: Q fell in both, Q and Q_N stayed at least 293.3 mV apart in the second half of each pulse, and the first rising edge after each pulse was clean. The logic check of the sign-off holds DFFR to its Liberty clear at six corners
+   * - D1
+     - with the proposed 0.3 by 6 um reset devices, a latch that holds 1 against opposite data set M and Q to VDD - 20.27 mV at ss, 1.08 V, 125 C, past the row ``dffr_high``. Without the reset devices the level was VDD - 11.3 mV
+     - serious
+     - reset devices of 0.3 by 10 um, the longest that the kit offers, which leak 0.6 times as much. Each latch's frame is five sites wider than DLAT's, so DFFR is 73 sites
+     - the rows ``dffr_high`` and ``dffr_swing_least`` at six corners, whose bench holds each latch at 1 against opposite data. On the extracted cell the high level is VDD - 16.1 mV at ss, 125 C and VDD - 14.6 mV at tt, 125 C, and the least swing 280.2 mV (``python -m rampart.bench swing --corner slow_1p08V_125C --cell rampart_dffr_1``)
+   * - D2
+     - the plan gave the reset device twice a clock device's strength "so that a holding latch regenerates to 0". A 0.3 by 6 um device still reset with 100 mV in series with its gate at tt, -40 C and ss, 125 C, and a 0.3 by 12 um device with 60 mV, while a 0.3 by 24 um device did not
+     - minor
+     - the schematic and ``doc/spec.rst`` state the trade of reset margin against the high level, and the device is a little stronger than a clock device, not twice
+     - ``make reset`` on the nominal extracted cell. A reset bench under the kit's mismatch models is not built, ``brief:study:reset_mismatch``
+   * - D3
+     - RST falling 1.18 us or less before the rising CLK edge at ss, 125 C left Q at 0 for that cycle, and between 1.14 and 1.20 us Q and Q_N stayed within 200 mV of each other for up to 3.3 us after the edge
+     - moderate
+     - recovery and removal of RST against the rising CLK edge in every Liberty file, from the characteriser's search, and a fixed gap of 100 us between RST falling and the next edge in the reset bench
+     - the recovery and removal tables of ``lib/``, which the sign-off's arcs check simulates at one grid point, where the cell must work, and 30% short of it, where it must be disturbed
+   * - D4
+     - at ss, 125 C the setup time of D is between 1.1 and 1.2 us, of which the gate stage takes 0.52 us
+     - minor
+     - setup and hold are characterised from the D pin, through the gate stage
+     - the setup and hold tables of ``lib/``, simulated by the sign-off's arcs check
+   * - D5
+     - when A moves while B equals CI, CO should stand, but A reaches the carry stage both directly and through X. CO - CO_N moved from -290 mV to +8.7 mV for about 0.3 us at ss, 125 C, and to +22.9 mV at tt, 27 C
+     - minor
+     - ``doc/spec.rst`` states that CO is not free of hazards and must not drive a clock or a reset. A carry free of hazards, CO = CI ? (A | B) : (A & B), would cost a fourth stage
+     - a bench of every single-input move with a bound on how far a standing output may move is not built, ``brief:test:fa_carry_hazard``
+   * - D6
+     - with RST high the reset device takes most of the tail, and the master's clock device kept 3.29 UT at ss, 125 C with the 0.3 by 6 um reset device
+     - minor
+     - the 10 um reset device of D1 leaves the clock branch more of the tail
+     - the row ``dffr_stack``, whose bench takes every tail of the cell and the states with RST high. On the extracted cell it is 3.45 UT at ss, 125 C
+   * - D7
+     - FA and DFFR are three stages each, so one ``rampart_bias`` serves at most 21 of either, and the plan counted cells
+     - minor
+     - ``doc/spec.rst`` counts stages
+     - no check sums the stages on one bias block in a placed block, ``brief:check:stages_per_bias``
+   * - D8
+     - the operating point left the slave at a half level, Q - Q_N at 4.5 mV, for 6 to 8 us
+     - minor
+     - the reset bench clocks Q to 1 before it pulses RST
+     - ``make reset``
+
+The reviewer also ran, with no problem found, all eight input states of FA at the six corners (swing 288.9 to 299.2 mV, high level no lower than VDD - 12.0 mV, stack at least 3.63 UT), FA's delays at ss, 125 C (CI to CO 488 ns, A to CO 1400 ns, B to CO 1463 ns), reset while CLK and D toggled at ss, 125 C, and removal from 1 us after the edge to the edge. It did not run the extracted cells, the kit's mismatch models, the hold time of D, delays with a fan-out, the ff, sf and fs corners, the supply-current rows, the bias block loaded with these cells, or recovery and setup away from ss, 125 C.

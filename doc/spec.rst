@@ -104,7 +104,9 @@ Cell                Sites  Content
 ``rampart_and2_1``  21     Y = A & B, Y_N = !(A & B). The B pair (0.3 by 12 um) on a tail, the A pair (1 by 1 um) on its B branch, two loads
 ``rampart_or2_1``   21     Y = A | B, Y_N = !(A | B). AND2's tree with every rail exchanged, drawn as its own cell: the B_N pair on a tail, the A pair on its B_N branch, two loads
 ``rampart_xor2_1``  21     Y = A ^ B, Y_N = !(A ^ B). The B pair on a tail, an A pair on each of its branches, crossed over to the outputs, two loads
+``rampart_fa_1``    63     S = A ^ B ^ CI and CO = majority of A, B and CI, in three stages of XOR2's tree (see Cells of three stages)
 ``rampart_dlat_1``  21     Q follows D while CLK is high and holds while it is low. The CLK pair on a tail, the D pair and the cross-coupled hold pair on its branches, two loads
+``rampart_dffr_1``  73     Q takes D at the rising edge of CLK, and RST high forces Q to 0 at once. A gate stage and two latches, each latch with a reset device (see Cells of three stages)
 ``rampart_bias``    136    the replica bias block: four replica copies, the amplifier, a 6.6 by 16.4 um VBP capacitor and its leakage twin (see Bias block)
 ``rampart_end``     2      row end, with via stacks that take VBN and VBP up to Metal4 straps
 ``rampart_fill_1``  1      filler, with a closed ring
@@ -144,6 +146,30 @@ tt, 1.20 V, 125 C      2.04   2.62   3.09   3.48   3.82   4.39
 
 The lower pairs are 0.3 by 12 um. They keep 3.79 UT at ss, 125 C on the schematic, 0.79 UT above the limit of 3 UT, where 8 um would keep only 3.06 UT. The stack rows of the specification hold the same figure after extraction.
 
+Cells of three stages
+~~~~~~~~~~~~~~~~~~~~~
+
+FA and DFFR are drawn and clean in DRC and LVS, and their benches, their Liberty arcs and their upset study are built, but they are not in the library of ``signoff/rampart.toml`` yet, because CI cannot yet sign them off within its time (``signoff/pending``). So ``make`` builds no netlist, view or routed block with them.
+
+No tree is deeper than two levels, so the full adder and the flip-flop with reset take three stages each, every stage on its own tail. Each draws 30 nA and counts as three of the 64 stages that one bias block serves, so one bias block serves at most 21 of either (design review D7).
+
+==================  =========================  ====================================================================================
+Cell                Stage                      Tree
+==================  =========================  ====================================================================================
+``rampart_fa_1``    X = A ^ B                  XOR2's, the B pair on the tail
+``rampart_fa_1``    S = X ^ CI                 XOR2's, the CI pair on the tail and X on the upper pairs
+``rampart_fa_1``    CO = X ? CI : A            the X pair on the tail, the CI pair on its X branch and the A pair on its X_N branch
+``rampart_dffr_1``  DM = D & !RST              AND2's, the RST_N pair on the tail, so that RST pulls DM low directly
+``rampart_dffr_1``  master M, open at CLK low  DLAT's with the clock rails exchanged, and a reset device from the tail node to M
+``rampart_dffr_1``  slave Q, open at CLK high  DLAT's, and a reset device from the tail node to Q
+==================  =========================  ====================================================================================
+
+A majority is no two-level tree, so the carry is a multiplexer on X. When A and B differ the carry is CI, and when they agree it is A. CO is not free of hazards. When A moves while B equals CI, A reaches the carry stage both directly and through X, and CO may move about 300 mV towards the other rail for a few hundred nanoseconds before it returns (design review D5). Do not drive a clock or a reset from CO.
+
+The reset device sits beside the clock pair in each latch, an ``sg13_hv_nmos`` of 0.3 by 10 um with its gate on RST. It is a little stronger than one clock device, 0.3 by 12 um, so a holding latch regenerates to 0, while an open latch takes the gated data DM, which RST holds at 0. When RST is low its leakage lowers the high level of M and Q, which the row ``dffr_high`` bounds, so it is no shorter (design review D1). The plan's section on the reset and design review R16 explain why the slave's clock is not gated instead.
+
+Each stage keeps the frame of its one-stage cell, 21 sites, so that the stages abut inside the cell as cells abut in a row, and FA is 63 sites wide. Each stage needs its two load islands side by side in the NWell band, and the band holds no more than two islands in 21 sites, so a narrower stage would need a smaller island. The reset device lies in the free left end of the latch's top lower row. At 10 um it needs five sites more than DLAT's frame, so each latch of DFFR is 26 sites wide and the cell is 73. The nets between stages, X and X_N, DM and DM_N, M and M_N, and the inputs that two stages share, rise from their pads through Via1, fall in Metal2 and run on Metal3 lanes between the lower rows and the pins. The lanes take the kit's Metal3 tracks from y = 1.89 to 4.83, and each port has one Metal1 pin. Every net between stages is the high-impedance output of a stage, so a long lane beside another pair's lane couples an edge into it. A pair's two rails therefore run side by side, and pairs that move together keep an empty track or the quiet RST between them. In the first drawing, with the lanes packed by span, A coupled 12.7 fF into X_N in Magic's extraction, and now 3.9 fF.
+
 Ports
 -----
 
@@ -151,11 +177,15 @@ Ports
 Port        Direction  Meaning
 ==========  =========  ===============================================================
 A, A_N      input      the input pair, at the logic levels above
-B, B_N      input      the second input pair of AND2, OR2 and XOR2
-D, D_N      input      the data pair of the latch
-CLK, CLK_N  input      the clock pair of the latch, open while CLK is high
+B, B_N      input      the second input pair of AND2, OR2, XOR2 and FA
+CI, CI_N    input      the carry input pair of FA
+D, D_N      input      the data pair of the latch and the flip-flop
+CLK, CLK_N  input      the clock pair, the latch open while CLK is high, the flip-flop taking D at its rising edge
+RST, RST_N  input      the flip-flop's reset pair, Q forced to 0 while RST is high
 Y, Y_N      output     the output pair, Y_N the inverse of Y
-Q, Q_N      output     the latch's output pair, Q_N the inverse of Q
+S, S_N      output     FA's sum pair
+CO, CO_N    output     FA's carry pair
+Q, Q_N      output     the latch's and the flip-flop's output pair, Q_N the inverse of Q
 VBN         input      the tail bias, an output of ``rampart_bias``, on the row's Metal2 track
 VBP         input      the load bias, an output of ``rampart_bias``, on the row's Metal2 track
 IREF        input      the bias block's 10 nA reference, drawn out of the block

@@ -5,14 +5,13 @@
 #
 #   openroad -exit -no_init flow/block.tcl
 #
-# PDK_ROOT names the kit's folder. BLOCK_DIR, BLOCK_ROWS and
-# BLOCK_UTILIZATION may change the defaults of flow/settings.tcl.
+# PDK_ROOT names the kit's folder. BLOCK_DIR, BLOCK_ROWS, BLOCK_UTILIZATION
+# and BLOCK_THREADS may change the defaults of flow/settings.tcl.
 
 source [file join [file dirname [info script]] settings.tcl]
 source [file join $block_dir cells.tcl]
 
 # Threads
-set threads [exec nproc]
 set_thread_count $threads
 puts "flow: $threads threads, seed $seed"
 

@@ -5,6 +5,9 @@ set block_dir [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "build
 set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 set liberty lib/rampart_typ_1p20V_27C.lib
 
+# Threads, all of the machine's unless BLOCK_THREADS says otherwise
+set threads [expr {[info exists ::env(BLOCK_THREADS)] ? $::env(BLOCK_THREADS) : [exec nproc]}]
+
 # Rows and their utilization
 set rows [expr {[info exists ::env(BLOCK_ROWS)] ? $::env(BLOCK_ROWS) : 3}]
 set utilization [expr {[info exists ::env(BLOCK_UTILIZATION)] ? $::env(BLOCK_UTILIZATION) : 0.7}]

@@ -1,14 +1,18 @@
 # Specification benches
 """The benches of the specification rows, run by the sign-off as commands.
 
-    python -m rampart.bench swing|stack|current|bias|loop|startup|step|references
+    python -m rampart.bench swing|stack|current|bias|loop|startup|step|references|reset
+    python -m rampart.bench NAME --corner CORNER [--cell CELL ...] [--out FOLDER]
 
 Each bench runs ngspice on the netlists that the sign-off hands over in
 $SIGNOFF_NETLIST, with the models of $SIGNOFF_HEADER, inside the bias fixture
 of signoff/rampart.toml, and prints its figures as "name = number". No row
-reads the step bench, the second method for the loop's phase margin, or the
+reads the step bench, the second method for the loop's phase margin, the
 references bench, which gives the swing's response to errors in IREF and
-VSWREF for doc/spec.rst.
+VSWREF for doc/spec.rst, or the reset bench, which make reset runs on the
+flip-flop at ss, 1.08 V, 125 C. With --corner a bench runs alone, at a corner
+of the locked limits, on the bias block and the given cells from the
+configuration's extracted netlists.
 """
 
 import argparse
@@ -25,7 +29,7 @@ import numpy as np
 
 from rampart.characterise.measure import MeasureError, greatest, least, read_wrdata
 from rampart.extract import ExtractError, evaluate, logical_lines, read_islands, split_words
-from rampart.functions import LATCHES
+from rampart.functions import FLIPFLOPS, FUNCTIONS, LATCHES
 from rampart.layout.schematic import SchematicError, read_devices
 from rampart.lef import LefError, read_ports
 from rampart.rules import SWING
@@ -49,13 +53,24 @@ HOLD_EDGE = 1e-6
 HOLD_END = 700e-6
 HOLD_STEP = 2e-6
 
-# The hold state's transient integrates by gear: with trap, one mismatch sample of DLAT at
-# tt, 27 C stopped at the clock edge with "timestep too small" on an island diode
-GEAR = ".option method=gear"
+# The hold state's transient integrates by gear with the sign-off's charge tolerance. With
+# trap, one mismatch sample of DLAT at tt, 27 C stopped at the clock edge with "timestep too
+# small" on an island diode, and with gear alone so did sample 23 of DFFR there.
+GEAR = ".option method=gear chgtol=1e-16"
 
-# The tail's node in every schematic, and k over q
-TAIL_NODE = "T"
+# The gate of every tail device, and k over q
+TAIL_GATE = "VBN"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+# Lower devices whose gates stand within this of the highest on their tail conduct too
+TIE = 1e-3
+
+# The reset bench: one change of its inputs each step, then the edge's window to the end.
+# A fall back of Q - Q_N by more than MONOTONIC after a clock edge is no clean edge.
+RESET_STEP = 100e-6
+RESET_EDGE = 1e-6
+RESET_END = 1e-3
+MONOTONIC = 1e-3
 
 # Power-up ramp of VDD and IREF together, and the run's end as a multiple of the limit
 RAMP = 10e-6
@@ -113,6 +128,53 @@ def context(environment=None):
         raise BenchError(f"cannot read the corner's supply or temperature: {error}") from error
     return Context(header=paths["SIGNOFF_HEADER"], netlist=paths["SIGNOFF_NETLIST"], folder=folder,
                    vdd=vdd, temp=temp, corner=environment.get("SIGNOFF_CORNER", ""))
+
+
+def alone_context(corner, cells, folder):
+    """Return a context for a run outside the sign-off, at a corner of the locked limits.
+
+    The netlist holds the bias block and the given cells from the
+    configuration's extracted netlists. The models and ngspice's start-up file
+    are the characteriser's, written into the folder.
+    """
+
+    # Imported here, since rampart.characterise.session imports this module
+    from rampart.characterise.session import Corner, SessionError, header, spice_init
+
+    if not LIMITS.is_file():
+        raise BenchError(f"limits file not found: {LIMITS}")
+    try:
+        corners = {entry.get("name"): entry for entry in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"limits file {LIMITS} is garbled: {error}") from error
+    if corner not in corners:
+        raise BenchError(f"{LIMITS} has no corner {corner}; it has {', '.join(corners)}")
+    entry = corners[corner]
+    folder = Path(folder) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    report(f"running alone at {corner} in {folder}")
+
+    # Write the models, the start-up file and the netlist
+    try:
+        spice_init(folder)
+        lines = header(Corner(corner, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+    except (SessionError, KeyError) as error:
+        raise BenchError(f"cannot write the models of {corner}: {error}") from error
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    texts = []
+    for cell in dict.fromkeys([BIAS_CELL, *cells]):
+        path = extracted_path(cell)
+        if not path.is_file():
+            raise BenchError(f"no extracted netlist of {cell} at {path}")
+        report(f"taking {cell} from {path}")
+        texts.append(path.read_text())
+    (folder / "cells.spice").write_text("\n".join(texts))
+
+    # Point ngspice at the start-up file
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    os.environ["PDK"] = "ihp-sg13g2"
+    return Context(header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder,
+                   vdd=float(entry["vdd"]), temp=float(entry["temp"]), corner=corner)
 
 
 # Configuration
@@ -294,28 +356,63 @@ def states(cell):
 
 @dataclass(frozen=True)
 class State:
-    """One state of a cell's true inputs. A hold state keeps the value that an open latch stored."""
+    """One state of a cell's true inputs.
+
+    A state with changes is reached by a transient. The inputs start at start,
+    and the changes (pin, value) follow one by one, the first at HOLD_OPEN and
+    each next HOLD_TURN later. stored is the value that a latch or flip-flop
+    holds at the end.
+    """
 
     label: str
     vector: dict
     stored: int = None
+    start: dict = None
+    changes: tuple = ()
 
 
 def cell_states(cell):
-    """Return every input state of a cell, and for a latch both open and both holding states."""
+    """Return every input state of a cell.
+
+    A latch has both open states and both holding states. A flip-flop stores
+    each value at a rising clock edge and holds it in both clock phases with
+    its data turned over, and is cleared in both clock phases with 1 stored.
+    """
     latch = LATCHES.get(cell.name)
-    if latch is None:
-        return [State(f"s{number}", vector) for number, vector in enumerate(states(cell))]
-    data, enable = latch["data"], latch["enable"]
-    return ([State(f"open{value}", {data: value, enable: 1}) for value in (0, 1)]
-            + [State(f"hold{value}", {data: 1 - value, enable: 0}, value) for value in (0, 1)])
+    flipflop = FLIPFLOPS.get(cell.name)
+    if latch is not None:
+        data, enable = sequential_pins(cell, latch, ("data", "enable"))
+        return ([State(f"open{value}", {data: value, enable: 1}) for value in (0, 1)]
+                + [State(f"hold{value}", {data: 1 - value, enable: 0}, value, start={data: value, enable: 1},
+                         changes=((enable, 0), (data, 1 - value))) for value in (0, 1)])
+    if flipflop is not None:
+        data, clock, clear = sequential_pins(cell, flipflop, ("data", "clock", "clear"))
+        found = []
+        for level, phase in ((1, "high"), (0, "low")):
+            closing = () if level else ((clock, 0),)
+            found += [State(f"{phase}_hold{value}", {data: 1 - value, clock: level, clear: 0}, value,
+                            start={data: value, clock: 0, clear: 0},
+                            changes=((clock, 1), (data, 1 - value), *closing)) for value in (0, 1)]
+            found.append(State(f"{phase}_reset", {data: 1, clock: level, clear: 1}, 0,
+                               start={data: 1, clock: 0, clear: 0}, changes=((clock, 1), *closing, (clear, 1))))
+        return found
+    return [State(f"s{number}", vector) for number, vector in enumerate(states(cell))]
 
 
-def rail_value(state, rail):
-    """Return a rail's value, 0 or 1, in a state: a complement is the inverse of its pin."""
-    if rail.endswith("_N") and rail[:-2] in state.vector:
-        return 1 - state.vector[rail[:-2]]
-    return state.vector[rail]
+def sequential_pins(cell, entry, roles):
+    """Return the pins of a latch's or flip-flop's roles, each one of the cell's true inputs."""
+    pins = tuple(entry.get(role) for role in roles)
+    if sorted(pins) != sorted(cell.inputs):
+        raise BenchError(f"{cell.name}: the pins {dict(zip(roles, pins))} of rampart.functions are not "
+                         f"its inputs {', '.join(cell.inputs)}")
+    return pins
+
+
+def describe(state):
+    """Return a state's label and inputs in words, for a message."""
+    text = ", ".join(f"{pin}={value}" for pin, value in state.vector.items())
+    held = f", holding {state.stored}" if state.stored is not None else ""
+    return f"{state.label} ({text}{held})"
 
 
 def node(port):
@@ -349,16 +446,16 @@ def alter_lines(cell, state, library, vdd, suffix=""):
 def sample_states(context, library, netlist, cell, probes, name):
     """Return {state label: {probe: volts}} of a cell at rest in each of its states.
 
-    A state with a unique operating point is an op run. A latch's hold state is
-    a transient: the latch stores the value with its enable high, the enable
-    falls, the data turns over, and the probes are read at the end.
+    A state with a unique operating point is an op run. A latch's or
+    flip-flop's holding state is a transient through the state's changes, and
+    the probes are read at its end.
     """
     sources = [(pin, rail) for pin in cell.inputs for rail in (pin, f"{pin}_N")]
     levels = {pin: input_levels(library, pin, context.vdd) for pin in cell.inputs}
 
-    def volts(state, rail):
-        low, high = levels[rail[:-2] if rail.endswith("_N") else rail]
-        return high if rail_value(state, rail) else low
+    def volts(pin, rail, value):
+        low, high = levels[pin]
+        return high if value != (rail != pin) else low
 
     def flat(value):
         return f"[ 0 {value:.6f} 1 {value:.6f} ]"
@@ -366,21 +463,18 @@ def sample_states(context, library, netlist, cell, probes, name):
     body = [f"v{node(rail)} {node(rail)} 0 pwl(0 0 1 0)" for _, rail in sources] + [instance(cell), GEAR, ".control"]
     names = {}
     for state in cell_states(cell):
-        if state.stored is None:
-            body += [f"alter @v{node(rail)}[pwl] = {flat(volts(state, rail))}" for _, rail in sources]
+        if not state.changes:
+            body += [f"alter @v{node(rail)}[pwl] = {flat(volts(pin, rail, state.vector[pin]))}"
+                     for pin, rail in sources]
             body.append("op")
         else:
-            latch = LATCHES[cell.name]
-            opened = State("open", dict(state.vector, **{latch["data"]: state.stored, latch["enable"]: 1}))
-            for _, rail in sources:
-                start, end = volts(opened, rail), volts(state, rail)
-                at = HOLD_OPEN if rail.rstrip("_N") == latch["enable"] else HOLD_OPEN + HOLD_TURN
-                body.append(f"alter @v{node(rail)}[pwl] = [ 0 {start:.6f} {at:.6g} {start:.6f} "
-                            f"{at + HOLD_EDGE:.6g} {end:.6f} 1 {end:.6f} ]")
+            body += [f"alter @v{node(rail)}[pwl] = "
+                     f"[ {points_text(pwl_points(state, pin, lambda value: volts(pin, rail, value)))} ]"
+                     for pin, rail in sources]
             body.append(f"tran {HOLD_EDGE:.6g} {HOLD_END:.6g} 0 {HOLD_STEP:.6g}")
         for number, probe in enumerate(probes):
             label = f"{state.label}_p{number}"
-            value = probe if state.stored is None else f"{probe}[length({probe}) - 1]"
+            value = probe if not state.changes else f"{probe}[length({probe}) - 1]"
             body += [f"let {label} = {value}", f"print {label}"]
             names[label] = (state.label, probe)
     body.append(".endc")
@@ -391,6 +485,36 @@ def sample_states(context, library, netlist, cell, probes, name):
     for label, (state, probe) in names.items():
         found.setdefault(state, {})[probe] = values[label]
     return found
+
+
+def pwl_points(state, pin, volts, first=HOLD_OPEN, spacing=HOLD_TURN, edge=HOLD_EDGE, end=HOLD_END):
+    """Return the (time, volts) points of one rail of a pin through a state's changes, volts giving each
+    value's level.
+
+    The first change is at first, each next one spacing later, and each takes edge.
+    """
+    if first + len(state.changes) * spacing > end:
+        raise BenchError(f"state {state.label} has {len(state.changes)} changes, too many to settle by "
+                         f"{end * 1e6:g} us")
+    if set(state.start) != set(state.vector):
+        raise BenchError(f"state {state.label} starts with {sorted(state.start)}, not its inputs "
+                         f"{sorted(state.vector)}")
+    value = state.start[pin]
+    points = [(0.0, volts(value))]
+    for number, (changed, new) in enumerate(state.changes):
+        if changed != pin:
+            continue
+        at = first + number * spacing
+        points += [(at, volts(value)), (at + edge, volts(new))]
+        value = new
+    if value != state.vector[pin]:
+        raise BenchError(f"state {state.label}: the changes leave {pin} at {value}, not {state.vector[pin]}")
+    points.append((1.0, volts(value)))
+    return points
+
+
+def points_text(points):
+    return " ".join(f"{time:.6g} {level:.6f}" for time, level in points)
 
 
 # ngspice
@@ -417,7 +541,8 @@ def run_ngspice(deck, folder, name):
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
     errors = [line for line in output.splitlines()
-              if re.match(r"\s*(Error|ERROR|.*fatal)", line) or "failed!" in line]
+              if re.match(r"\s*(Error|ERROR|.*fatal)", line) or "failed!" in line
+              or re.search(r"[Tt]imestep too small|simulation\(s\) aborted", line)]
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
         raise BenchError(f"ngspice failed on {path}: {shown}")
@@ -447,9 +572,9 @@ def read_values(text, names, source):
     return found
 
 
-def read_table(path, columns):
-    """Return the named columns of a wrdata file, in the order asked."""
-    found = read_wrdata(path, columns)
+def read_table(path, columns, end=None):
+    """Return the named columns of a wrdata file, in the order asked, reaching end if given."""
+    found = read_wrdata(path, columns, end)
     return [found[name.lower()] for name in columns]
 
 
@@ -466,18 +591,35 @@ def with_diodes(library, subcircuits):
 
 
 def swing(context, library=None, subcircuits=None):
-    """Least and greatest swing, and the lowest high level, of every logic cell in every state."""
+    """Least and greatest swing, and the lowest high level, of every logic cell in every state.
+
+    Each output pair must also stand on the side that the cell's function
+    gives in every state. A cell that fails prints no figures, and the bench
+    fails after the other cells.
+    """
     library = library or configuration()
     subcircuits = subcircuits or netlist_cells(context)
     netlist = with_diodes(library, subcircuits)
-    for cell in logic_cells(subcircuits):
+    cells = logic_cells(subcircuits)
+    if not cells:
+        raise BenchError("the netlist holds no logic cell")
+    failures = []
+    for cell in cells:
         report(f"swing of {cell.name}, {len(cell_states(cell))} states, island diodes on")
         rails = [rail for pin in cell.outputs for rail in (pin, f"{pin}_N")]
         samples = sample_states(context, library, netlist, cell, [f"v({node(rail)})" for rail in rails], "swing")
+        errors = logic_errors(cell, samples)
+        if errors:
+            report(f"{cell.name} fails its function in {len(errors)} places, so its figures are left out")
+            failures += errors
+            continue
+        report(f"{cell.name} holds its function in every state")
         swings, highs = swing_levels(cell, samples, context.vdd)
         figure(f"{cell.short}_least_mv", least(swings, "swing") * 1e3)
         figure(f"{cell.short}_most_mv", greatest(swings, "swing") * 1e3)
         figure(f"{cell.short}_high_mv", least(highs, "high level") * 1e3)
+    if failures:
+        raise BenchError("outputs on the wrong side:\n  " + "\n  ".join(failures))
 
 
 def swing_levels(cell, samples, vdd):
@@ -491,6 +633,52 @@ def swing_levels(cell, samples, vdd):
     return swings, highs
 
 
+# Logic
+
+def expected_outputs(cell, state):
+    """Return {output: 0 or 1} in a state: the value stored where the cell holds, else its function's."""
+
+    # Imported here, since rampart.characterise.cells imports this module
+    from rampart.characterise.cells import CellError, evaluate as evaluate_function
+
+    functions = FUNCTIONS.get(cell.name)
+    if functions is None or sorted(functions) != sorted(cell.outputs):
+        raise BenchError(f"{cell.name}: rampart.functions gives no function for each of its outputs "
+                         f"{', '.join(cell.outputs)}")
+    sequential = LATCHES.get(cell.name) or FLIPFLOPS.get(cell.name)
+    found = {}
+    for pin in cell.outputs:
+        if state.stored is not None:
+            if sequential is None or sequential["output"] != pin:
+                raise BenchError(f"{cell.name}: state {state.label} holds a value, but {pin} is no stored output")
+            found[pin] = state.stored
+            continue
+        try:
+            found[pin] = int(evaluate_function(functions[pin], state.vector))
+        except CellError as error:
+            raise BenchError(f"{cell.name}: {error}") from error
+    return found
+
+
+def logic_errors(cell, samples):
+    """Return a message for each output pair that stands level or on the wrong side in a state."""
+    errors = []
+    for state in cell_states(cell):
+        if state.label not in samples:
+            raise BenchError(f"{cell.name}: no values of state {state.label}")
+        values = samples[state.label]
+        for pin, value in expected_outputs(cell, state).items():
+            probes = [f"v({node(pin)})", f"v({node(pin)}_n)"]
+            missing = [probe for probe in probes if probe not in values]
+            if missing:
+                raise BenchError(f"{cell.name}: no value of {', '.join(missing)} in state {state.label}")
+            difference = values[probes[0]] - values[probes[1]]
+            if difference == 0 or (difference > 0) != bool(value):
+                errors.append(f"{cell.name} in {describe(state)}: {pin} - {pin}_N = {difference * 1e3:.1f} mV, "
+                              f"where {pin} should be {value}")
+    return errors
+
+
 # Stack headroom
 
 def thermal_voltage(temperature):
@@ -498,24 +686,57 @@ def thermal_voltage(temperature):
     return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
 
 
-def lower_pair(cell, folder=SCHEMATICS):
-    """Return {gate rail: drain net} of a two-level cell's lower pair, or None for a one-level cell.
+@dataclass(frozen=True)
+class LowerDevice:
+    """A device on a tail: its gate, its drain, and whether a second level stands on its drain."""
 
-    The lower pair is the two devices on the tail's node whose gates are inputs.
-    The cell has two levels if other devices stand on their drains.
+    name: str
+    gate: str
+    drain: str
+    stacked: bool
+
+
+@dataclass(frozen=True)
+class Tail:
+    """A tail node and the lower devices whose sources are on it."""
+
+    node: str
+    lower: tuple
+
+    @property
+    def stacked(self):
+        return any(device.stacked for device in self.lower)
+
+
+def tails(cell, folder=SCHEMATICS):
+    """Return the tails of a cell's schematic, in its order.
+
+    A tail is the drain of an NMOS whose gate is VBN. Its lower devices are the
+    NMOS whose source is the tail and whose gate is not VBN. A lower device
+    has a second level when an NMOS has its source on the lower device's drain.
     """
     try:
         devices = read_devices(cell.name, folder)
     except SchematicError as error:
         raise BenchError(str(error)) from error
-    rails = {rail for pin in cell.inputs for rail in (pin, f"{pin}_N")}
-    found = {device.nets[1]: device.nets[0] for device in devices.values()
-             if device.kind == "nmos" and device.nets[2] == TAIL_NODE and device.nets[1] in rails}
-    if len(found) != 2:
-        raise BenchError(f"{cell.name}: {len(found)} devices with an input gate on node {TAIL_NODE}, "
-                         f"not a pair")
-    upper = [device for device in devices.values() if device.kind == "nmos" and device.nets[2] in found.values()]
-    return found if upper else None
+    nmos = [device for device in devices.values() if device.kind == "nmos"]
+    nodes = list(dict.fromkeys(device.nets[0] for device in nmos if device.nets[1] == TAIL_GATE))
+    if not nodes:
+        raise BenchError(f"{cell.name}: no NMOS with its gate on {TAIL_GATE}, so no tail")
+    found = []
+    for tail in nodes:
+        lower = tuple(LowerDevice(device.name, device.nets[1], device.nets[0],
+                                  any(other.nets[2] == device.nets[0] for other in nmos if other is not device))
+                      for device in nmos if device.nets[2] == tail and device.nets[1] != TAIL_GATE)
+        if not lower:
+            raise BenchError(f"{cell.name}: no device stands on the tail {tail}")
+        found.append(Tail(tail, lower))
+    return found
+
+
+def stacked_tails(cell, folder=SCHEMATICS):
+    """Return the tails of a cell that have a second level, none for a one-level cell."""
+    return [tail for tail in tails(cell, folder) if tail.stacked]
 
 
 def probe_of(cell, net):
@@ -523,37 +744,81 @@ def probe_of(cell, net):
     return f"v({node(net)})" if net in cell.ports else f"v(xdut.{node(net)})"
 
 
-def least_headroom(cell, samples, pair, temperature):
-    """Return the least drain-source voltage of the conducting lower device, in units of UT."""
-    headrooms = []
+def stack_nets(found):
+    """Return every net that the stack bench reads on the given tails: tails, gates and drains."""
+    nets = [net for tail in found for device in tail.lower for net in (tail.node, device.gate, device.drain)]
+    return list(dict.fromkeys(nets))
+
+
+def check_nets(cell, subcircuit, nets):
+    """Fail unless each inner net of the schematic is a net of the netlist, as the layout must label it."""
+    known = {word.lower() for line in subcircuit.lines[1:-1] for word in split_words(line)[1:] if "=" not in word}
+    missing = [net for net in nets if net not in cell.ports and net.lower() not in known]
+    if missing:
+        raise BenchError(f"{cell.name}: the nets {', '.join(missing)} of the schematic are not in the netlist, "
+                         f"so their voltages cannot be read")
+
+
+def headrooms(cell, samples, found, temperature):
+    """Return (UT, state label, device) for the conducting lower device of each tail in each state.
+
+    The conducting device is the one whose gate stands highest. Gates within
+    TIE of the highest conduct too, as a reset device and a clock device do
+    while RST and CLK are both high, and each is counted.
+    """
+    result = []
     for label, values in samples.items():
-        state = next(state for state in cell_states(cell) if state.label == label)
-        conducting = [rail for rail in pair if rail_value(state, rail)]
-        if len(conducting) != 1:
-            raise BenchError(f"{cell.name}: {len(conducting)} lower devices conduct in state {label}")
-        probes = [probe_of(cell, pair[conducting[0]]), probe_of(cell, TAIL_NODE)]
-        missing = [probe for probe in probes if probe not in values]
-        if missing:
-            raise BenchError(f"{cell.name}: no value of {', '.join(missing)} in state {label}")
-        headrooms.append((values[probes[0]] - values[probes[1]]) / thermal_voltage(temperature))
-    return least(headrooms, f"headroom of {cell.name}")
+
+        def volts(net):
+            probe = probe_of(cell, net)
+            if probe not in values:
+                raise BenchError(f"{cell.name}: no value of {probe} in state {label}")
+            return values[probe]
+
+        for tail in found:
+            gates = {device: volts(device.gate) for device in tail.lower}
+            highest = max(gates.values())
+            for device, gate in gates.items():
+                if gate >= highest - TIE:
+                    result.append(((volts(device.drain) - volts(tail.node)) / thermal_voltage(temperature),
+                                   label, device))
+    return result
+
+
+def worst_headroom(cell, samples, found, temperature):
+    """Return the least of headrooms, with its state and device."""
+    entries = headrooms(cell, samples, found, temperature)
+    if not entries:
+        raise BenchError(f"{cell.name}: no headroom read, since no state or no tail was given")
+    return min(entries, key=lambda entry: entry[0])
+
+
+def least_headroom(cell, samples, found, temperature):
+    """Return the least drain-source voltage of the conducting lower device, in units of UT."""
+    return worst_headroom(cell, samples, found, temperature)[0]
 
 
 def stack(context, library=None, subcircuits=None):
-    """Least drain-source voltage of the conducting lower device of every two-level cell, in UT."""
+    """Least drain-source voltage of the conducting lower device of every two-level cell, in UT.
+
+    The least is taken over every tail that has a second level, in every state.
+    """
     library = library or configuration()
     subcircuits = subcircuits or netlist_cells(context)
     netlist = with_diodes(library, subcircuits)
     measured = 0
     for cell in logic_cells(subcircuits):
-        pair = lower_pair(cell)
-        if pair is None:
+        found = stacked_tails(cell)
+        if not found:
             report(f"{cell.name} has one level, so no stack")
             continue
-        probes = [probe_of(cell, net) for net in (*pair.values(), TAIL_NODE)]
-        report(f"stack of {cell.name}, {len(cell_states(cell))} states")
-        samples = sample_states(context, library, netlist, cell, probes, "stack")
-        figure(f"{cell.short}_vds_ut", least_headroom(cell, samples, pair, context.temp))
+        nets = stack_nets(found)
+        check_nets(cell, subcircuits[cell.name.lower()], nets)
+        report(f"stack of {cell.name}, {len(cell_states(cell))} states, tails {', '.join(tail.node for tail in found)}")
+        samples = sample_states(context, library, netlist, cell, [probe_of(cell, net) for net in nets], "stack")
+        value, label, device = worst_headroom(cell, samples, found, context.temp)
+        report(f"least at {device.name}, its gate on {device.gate}, in state {label}")
+        figure(f"{cell.short}_vds_ut", value)
         measured += 1
     if not measured:
         raise BenchError("the netlist holds no two-level cell")
@@ -656,6 +921,194 @@ def references(context, library=None, subcircuits=None, error=0.1):
     figure("iref_pin_mv", values["nominal_pin"] * 1e3)
 
 
+# Reset
+
+def reset_state(flipflop):
+    """Return the reset bench's inputs as a state: Q set, RST pulsed with CLK high, set again, pulsed with CLK low.
+
+    Each pulse is followed by a rising clock edge with D high, the first edge
+    after RST falls.
+    """
+    data, clock, clear = flipflop["data"], flipflop["clock"], flipflop["clear"]
+    changes = ((clock, 1), (clear, 1), (clear, 0), (clock, 0), (clock, 1),
+               (clock, 0), (clear, 1), (clear, 0), (clock, 1))
+    return State("reset", {data: 1, clock: 1, clear: 0}, start={data: 1, clock: 0, clear: 0}, changes=changes)
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """One RST pulse of the reset bench: the clock's level, its edges, and the clock edge after it."""
+
+    clock: int
+    rise: float
+    fall: float
+    edge: float
+    settled: float
+
+
+def reset_pulses(state, flipflop, first=RESET_STEP, spacing=RESET_STEP, end=RESET_END):
+    """Return the pulses of a state's clear, each with the first rising clock edge after it and that edge's window."""
+    clock, clear = flipflop["clock"], flipflop["clear"]
+    times = [first + number * spacing for number in range(len(state.changes))]
+    level = state.start[clock]
+    pulses, rise, rise_level = [], None, None
+    for number, (pin, value) in enumerate(state.changes):
+        if pin == clock:
+            level = value
+        elif pin == clear and value:
+            rise, rise_level = times[number], level
+        elif pin == clear and rise is not None:
+            edges = [index for index in range(number + 1, len(times))
+                     if state.changes[index] == (clock, 1)]
+            if not edges:
+                raise BenchError(f"the reset bench has no rising clock edge after the pulse at {rise * 1e6:g} us")
+            edge = edges[0]
+            settled = times[edge + 1] if edge + 1 < len(times) else end
+            pulses.append(Pulse(rise_level, rise, times[number], times[edge], settled))
+            rise = None
+    if not pulses or rise is not None:
+        raise BenchError("the reset bench's clear has no whole pulse")
+    return pulses
+
+
+def reset_figures(time, difference, pulses, full):
+    """Return whether Q fell in every pulse, the least Q_N - Q over each pulse's second half, whether each
+    following clock edge is clean, and a note for each miss.
+
+    difference is Q - Q_N. Q_N - Q is |Q - Q_N| wherever Q stands low, and
+    negative where it does not. An edge is clean when Q - Q_N starts low,
+    rises to a full swing without falling back by more than MONOTONIC on the
+    way, never crosses back once it has crossed, and ends at least a full
+    swing. The settling after the full swing may overshoot by a few mV.
+    """
+    time = np.asarray(time, float)
+    difference = np.asarray(difference, float)
+    if time.size < 2 or time.size != difference.size:
+        raise BenchError("the reset run has too few points")
+    if time[-1] < max(pulse.settled for pulse in pulses) * 0.9999:
+        raise BenchError(f"the reset run stops at {time[-1] * 1e6:.6g} us, before its last edge settled")
+    fell, clean, apart, notes = True, True, [], []
+    for pulse in pulses:
+        phase = f"CLK {'high' if pulse.clock else 'low'}"
+
+        # Check that Q was set, else the pulse tests nothing
+        before = float(np.interp(pulse.rise, time, difference))
+        if before <= 0:
+            raise BenchError(f"Q was not set before the pulse with {phase} (Q - Q_N = {before * 1e3:.1f} mV), "
+                             f"so the reset is not tested")
+
+        # Judge the fall as RST falls
+        end = float(np.interp(pulse.fall, time, difference))
+        if end >= 0:
+            fell = False
+            notes.append(f"Q did not fall with {phase}: Q - Q_N = {end * 1e3:.1f} mV as RST falls")
+
+        # Take the least separation over the settled half
+        half = (time >= (pulse.rise + pulse.fall) / 2) & (time <= pulse.fall)
+        if not half.any():
+            raise BenchError(f"the reset run holds no point in the second half of the pulse with {phase}")
+        apart.append(float(-difference[half].max()))
+
+        # Follow the next rising clock edge
+        window = (time >= pulse.edge) & (time <= pulse.settled)
+        rising = difference[window]
+        if rising.size < 2:
+            raise BenchError(f"the reset run holds too few points after the clock edge that follows {phase}")
+        if rising[0] >= 0:
+            clean = False
+            notes.append(f"Q stood high before the clock edge after the pulse with {phase}")
+            continue
+        reached = np.flatnonzero(rising >= full)
+        if not reached.size:
+            clean = False
+            notes.append(f"Q - Q_N reaches only {rising.max() * 1e3:.1f} mV after the clock edge that follows "
+                         f"{phase}, less than {full * 1e3:g} mV")
+            continue
+
+        # Find the largest fall back on the way up, and any crossing back
+        climb = rising[:reached[0] + 1]
+        drop = float((np.maximum.accumulate(climb) - climb).max())
+        if drop > MONOTONIC:
+            clean = False
+            notes.append(f"Q - Q_N falls back by {drop * 1e3:.1f} mV on its way up after the clock edge "
+                         f"that follows {phase}")
+        crossed = np.flatnonzero(rising > 0)[0]
+        if (rising[crossed:] <= 0).any():
+            clean = False
+            notes.append(f"Q crosses back after the clock edge that follows {phase}")
+        elif rising[-1] < full:
+            clean = False
+            notes.append(f"Q - Q_N ends at {rising[-1] * 1e3:.1f} mV after the clock edge that follows "
+                         f"{phase}, less than {full * 1e3:g} mV")
+    return fell, least(apart, "reset separation"), clean, notes
+
+
+def reset_misses(apart, notes, full):
+    """Return what fails of the reset: the notes of reset_figures, and a separation less than a full swing."""
+    misses = list(notes)
+    if apart < full:
+        misses.append(f"Q and Q_N only {apart * 1e3:.1f} mV apart while RST is high, less than {full * 1e3:g} mV")
+    return misses
+
+
+def reset(context, library=None, subcircuits=None):
+    """Q set and RST pulsed with CLK held high and held low, on every flip-flop with a clear in the netlist.
+
+    The figures are whether Q fell in both pulses, the least separation of Q
+    and Q_N over the second half of each pulse, and whether the first rising
+    clock edge after each pulse is clean. The bench fails after printing them
+    if Q does not fall, the separation is less than the least swing, or an
+    edge is not clean.
+    """
+    library = library or configuration()
+    subcircuits = subcircuits or netlist_cells(context)
+    cells = [cell for cell in logic_cells(subcircuits) if FLIPFLOPS.get(cell.name, {}).get("clear")]
+    if not cells:
+        raise BenchError("the netlist holds no flip-flop with a clear")
+    netlist = with_diodes(library, subcircuits)
+    misses = []
+    for cell in cells:
+        flipflop = FLIPFLOPS[cell.name]
+        output = flipflop["output"]
+        sequential_pins(cell, flipflop, ("data", "clock", "clear"))
+        state = reset_state(flipflop)
+        pulses = reset_pulses(state, flipflop)
+        full = limit(f"{cell.short}_swing_least", "min") * 1e-3
+        report(f"reset of {cell.name}: Q set, RST pulsed with CLK high and with CLK low, "
+               f"{RESET_STEP * 1e6:g} us a step, island diodes on")
+
+        # Drive each rail through the steps
+        sources = []
+        for pin in cell.inputs:
+            low, high = input_levels(library, pin, context.vdd)
+            for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
+                points = pwl_points(state, pin, lambda value: high if value != inverted else low,
+                                    RESET_STEP, RESET_STEP, RESET_EDGE, RESET_END)
+                sources.append(f"v{node(rail)} {node(rail)} 0 pwl({points_text(points)})")
+
+        # Run the transient and read Q and Q_N
+        data = f"reset_{cell.short}.txt"
+        body = [*sources, instance(cell), GEAR, ".control", "set wr_singlescale", "set wr_vecnames",
+                f"tran {RESET_EDGE / 10:.6g} {RESET_END:.6g} 0 {RESET_EDGE:.6g}",
+                f"wrdata {data} v({node(output)}) v({node(output)}_n)", ".endc"]
+        deck = deck_text(f"reset of {cell.name}", context, netlist, library["fixture"], body)
+        (context.folder / data).unlink(missing_ok=True)
+        run_ngspice(deck, context.folder, f"reset_{cell.short}")
+        time, true, complement = read_table(context.folder / data,
+                                            ["time", f"v({node(output)})", f"v({node(output)}_n)"], end=RESET_END)
+
+        # Print the figures, then keep the misses
+        fell, apart, clean, notes = reset_figures(time, true - complement, pulses, full)
+        for note in notes:
+            report(note)
+        figure(f"{cell.short}_fell", int(fell))
+        figure(f"{cell.short}_apart_mv", apart * 1e3)
+        figure(f"{cell.short}_clean", int(clean))
+        misses += [f"{cell.name}: {miss}" for miss in reset_misses(apart, notes, full)]
+    if misses:
+        raise BenchError("the reset fails:\n  " + "\n  ".join(misses))
+
+
 # Loop
 
 def stage_lines(count, library, vdd):
@@ -671,17 +1124,23 @@ def stage_lines(count, library, vdd):
     return lines
 
 
+def extracted_path(cell):
+    """Return the path of a cell's netlist that the configuration's extracted names."""
+    whole = tomllib.loads(CONFIGURATION.read_text())
+    extracted = whole.get("library", {}).get("extracted", "")
+    if not extracted:
+        raise BenchError(f"configuration {CONFIGURATION} has no [library] extracted")
+    for key, value in whole.get("vars", {}).items():
+        extracted = extracted.replace(f"${key}", value)
+    return Path(extracted.replace("{cell}", cell))
+
+
 def buffer_text(context, subcircuits):
     """Return BUF's netlist, from the sign-off's netlist or else from the library's extraction."""
     if BUFFER_CELL in subcircuits:
         return "\n".join(subcircuits[BUFFER_CELL].lines)
-    library = tomllib.loads(CONFIGURATION.read_text()).get("library", {})
-    extracted = library.get("extracted", "")
-    variables = tomllib.loads(CONFIGURATION.read_text()).get("vars", {})
-    for key, value in variables.items():
-        extracted = extracted.replace(f"${key}", value)
-    path = Path(extracted.replace("{cell}", BUFFER_CELL))
-    if not extracted or not path.is_file():
+    path = extracted_path(BUFFER_CELL)
+    if not path.is_file():
         raise BenchError(f"no netlist of {BUFFER_CELL} for the row: none in {context.netlist}, "
                          f"none at {path}")
     report(f"taking the row's {BUFFER_CELL} from {path}")
@@ -885,16 +1344,27 @@ def ramped(line):
 # Command line
 
 BENCHES = {"swing": swing, "stack": stack, "current": current, "bias": headroom, "loop": loop,
-           "startup": startup, "step": step, "references": references}
+           "startup": startup, "step": step, "references": references, "reset": reset}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m rampart.bench",
-                                     description="Run one specification bench for the sign-off.")
+                                     description="Run one specification bench for the sign-off, or alone.")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", help="run alone at this corner of the locked limits, on the extracted netlists")
+    parser.add_argument("--cell", action="append", default=[],
+                        help="a cell for a run alone, beside the bias block (default: the flip-flops with a "
+                             "clear for reset)")
+    parser.add_argument("--out", default="build/bench", help="folder of a run alone (default build/bench)")
     options = parser.parse_args(arguments)
     try:
-        BENCHES[options.bench](context())
+        if options.corner:
+            cells = options.cell or (sorted(name for name, entry in FLIPFLOPS.items() if entry.get("clear"))
+                                     if options.bench == "reset" else [])
+            run_context = alone_context(options.corner, cells, Path(options.out) / options.bench)
+        else:
+            run_context = context()
+        BENCHES[options.bench](run_context)
     except NoSettling as error:
         print(f"bench: no settling: {error}", file=sys.stderr)
         return 1

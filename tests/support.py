@@ -3,9 +3,11 @@
 drawn cell against the row template and the hardening rules."""
 
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from rampart.gds import read_gds
 from rampart.hardening import rulecheck
@@ -16,6 +18,24 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ["rampart_and2_1", "rampart_bias", "rampart_buf_1", "rampart_dlat_1", "rampart_end",
          "rampart_fill_1", "rampart_or2_1", "rampart_xor2_1"]
+
+
+def in_library(cell):
+    """Return whether a cell is in the library of signoff/rampart.toml, which make builds and signs off."""
+    with open(ROOT / "signoff" / "rampart.toml", "rb") as file:
+        return cell in tomllib.load(file)["library"]["cells"]
+
+
+def built(*cells):
+    """Mark a test that needs what make builds of the cells: their netlists, views or the routed block.
+
+    A cell that the library does not list yet has none of them, so its test is
+    a listed miss, not run, with the pending row that keeps the cell open.
+    """
+    missing = [cell for cell in cells if not in_library(cell)]
+    return pytest.mark.xfail(bool(missing), run=False, strict=True,
+                             reason=f"{', '.join(missing)} not in the library of signoff/rampart.toml yet, so make "
+                                    f"builds nothing of it (signoff/pending, brief:cell)")
 
 
 def run(command, folder=ROOT, environment=None):

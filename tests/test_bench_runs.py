@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from support import ROOT, run
+from support import ROOT, built, run
 
 from rampart import bench
 from rampart.rules import LOAD_LENGTH
@@ -218,3 +218,196 @@ def test_and2_stack_against_an_operating_point(loop_run, tmp_path, capsys):
     print(f"AND2 at A = B = 1: drain {nodes['drain']:.4f} V, source {nodes['source']:.4f} V, "
           f"{hand:.3f} UT; the stack bench gives {figure:.3f} UT over every state")
     assert figure == pytest.approx(hand, rel=0.05)
+
+
+# Three-stage cells
+
+def extracted(*cells):
+    """Return the bias block and the cells from build/extracted, as the bench reads them."""
+    paths = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in (bench.BIAS_CELL, *cells)]
+    for path in paths:
+        assert path.is_file(), f"no extracted netlist {path}: run make first"
+    return bench.read_subcircuits("\n".join(path.read_text() for path in paths), "extracted")
+
+
+@built("rampart_fa_1")
+def test_adder_truth_table_after_extraction(loop_run, tmp_path, capsys):
+    bench.swing(bench_context(loop_run, tmp_path), subcircuits=extracted("rampart_fa_1"))
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "rampart_fa_1 holds its function in every state" in printed
+
+    # Read S and CO in each of the eight states again, and hold them to integer sums
+    output = (tmp_path / "swing_fa.out").read_text()
+    cell = bench.logic_cell("rampart_fa_1")
+    states = bench.cell_states(cell)
+    assert len(states) == 8
+    for state in states:
+        total = state.vector["A"] + state.vector["B"] + state.vector["CI"]
+        values = [float(re.search(rf"^{state.label}_p{number} = (\S+)$", output, re.MULTILINE)[1])
+                  for number in range(4)]
+        print(f"{bench.describe(state)}: S - S_N {(values[0] - values[1]) * 1e3:.1f} mV, "
+              f"CO - CO_N {(values[2] - values[3]) * 1e3:.1f} mV, sum {total}")
+        assert (values[0] > values[1]) == bool(total & 1)
+        assert (values[2] > values[3]) == bool(total >> 1)
+
+
+@built("rampart_fa_1")
+def test_adder_with_its_carry_rails_exchanged_fails(loop_run, tmp_path, capsys):
+    subcircuits = extracted("rampart_fa_1")
+    adder = subcircuits["rampart_fa_1"]
+    ports = [{"CO": "CO_N", "CO_N": "CO"}.get(port, port) for port in adder.ports]
+    subcircuits["rampart_fa_1"] = bench.Subcircuit(adder.name, ports, adder.lines)
+    print(f"FA with CO and CO_N exchanged at its ports: {' '.join(ports)}")
+    with pytest.raises(bench.BenchError, match="outputs on the wrong side") as error:
+        bench.swing(bench_context(loop_run, tmp_path), subcircuits=subcircuits)
+    print(error.value)
+
+    # Every state's carry is on the wrong side, and the sum on the right one
+    lines = str(error.value).splitlines()[1:]
+    assert len(lines) == 8 and all("CO - CO_N" in line for line in lines)
+    assert "fa_least_mv" not in capsys.readouterr().out
+
+
+def drain_sources(context, subcircuits, cell, drives, pairs, name):
+    """Return the drain-source voltages in UT of the named (drain, source) pairs of a cell at one operating point,
+    from a deck of its own with no island diodes."""
+    library = bench.configuration()
+    netlist = "\n".join(bench.with_lines(subcircuit, []) for subcircuit in subcircuits.values())
+    body = []
+    for pin, value in drives.items():
+        low, high = bench.input_levels(library, pin, context.vdd)
+        body += [f"v{pin.lower()} {pin.lower()} 0 {high if value else low}",
+                 f"v{pin.lower()}_n {pin.lower()}_n 0 {low if value else high}"]
+    ports = bench.logic_cell(cell).ports
+    body += [f"xdut {' '.join(port.lower() for port in ports)} {cell}", ".control", "op"]
+    for number, (drain, source) in enumerate(pairs):
+        body += [f"let pair{number} = v(xdut.{drain}) - v(xdut.{source})", f"print pair{number}"]
+    body.append(".endc")
+    output = bench.run_ngspice(bench.deck_text(name, context, netlist, library["fixture"], body), context.folder, name)
+    names = [f"pair{number}" for number in range(len(pairs))]
+    values = bench.read_values(output, names, f"{name}.out")
+    return [values[name] / bench.thermal_voltage(context.temp) for name in names]
+
+
+@built("rampart_fa_1")
+def test_adder_stack_against_an_operating_point(loop_run, tmp_path, capsys):
+    subcircuits = extracted("rampart_fa_1")
+    context = bench_context(loop_run, tmp_path)
+    bench.stack(context, subcircuits=subcircuits)
+    figure = float(re.search(r"^fa_vds_ut = (\S+)$", capsys.readouterr().out, re.MULTILINE)[1])
+
+    # With A = 1, B = 0 and CI = 1, X is 1: B_N, CI and X conduct on the three tails
+    found = drain_sources(context, subcircuits, "rampart_fa_1", {"A": 1, "B": 0, "CI": 1},
+                          [("n2", "t1"), ("n3", "t2"), ("n5", "t3")], "adder_operating_point")
+    print(f"FA at A = 1, B = 0, CI = 1: {[round(value, 3) for value in found]} UT on T1, T2, T3; "
+          f"the stack bench gives {figure:.3f} UT over every state")
+    assert figure == pytest.approx(min(found), rel=0.05)
+
+
+@built("rampart_dffr_1")
+def test_flipflop_stack_against_an_operating_point(loop_run, tmp_path, capsys):
+    subcircuits = extracted("rampart_dffr_1")
+    context = bench_context(loop_run, tmp_path)
+    bench.stack(context, subcircuits=subcircuits)
+    figure = float(re.search(r"^dffr_vds_ut = (\S+)$", capsys.readouterr().out, re.MULTILINE)[1])
+
+    # RST high with CLK low has one operating point. RST_N is low, so only the two latches have a
+    # stacked device conducting: CLK_N's on the master's data pair and on the slave's hold pair.
+    found = drain_sources(context, subcircuits, "rampart_dffr_1", {"D": 1, "CLK": 0, "RST": 1},
+                          [("s1", "t2"), ("h2", "t3")], "flipflop_operating_point")
+    print(f"DFFR at RST = 1, CLK = 0: {[round(value, 3) for value in found]} UT on T2, T3; "
+          f"the stack bench gives {figure:.3f} UT over every state")
+    assert figure == pytest.approx(min(found), rel=0.05)
+
+
+# Reset
+
+SLOW_HOT = "slow_1p08V_125C"
+
+
+@pytest.fixture(scope="module")
+def reset_run(tmp_path_factory):
+    """Run the reset bench alone at ss, 1.08 V, 125 C on the extracted DFFR, as make reset does."""
+    folder = tmp_path_factory.mktemp("reset")
+    command = [sys.executable, "-m", "rampart.bench", "reset", "--corner", SLOW_HOT, "--out", str(folder)]
+    print(f"running: {' '.join(command)}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.rstrip())
+    print(result.stderr.rstrip())
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    point = folder / "reset" / SLOW_HOT
+    return {"status": result.returncode, "figures": figures, "point": point,
+            "context": bench.Context(point / "header.spice", point / "cells.spice", point, 1.08, 125.0, SLOW_HOT)}
+
+
+@built("rampart_dffr_1")
+def test_reset_outcomes(reset_run):
+    figures = reset_run["figures"]
+    print(figures)
+    assert reset_run["status"] == 0
+    assert figures["dffr_fell"] == 1
+    assert figures["dffr_apart_mv"] >= 270
+    assert figures["dffr_clean"] == 1
+
+
+@built("rampart_dffr_1")
+def test_reset_separation_against_an_operating_point(reset_run, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(reset_run["point"]))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    context = reset_run["context"]
+    library = bench.configuration()
+    subcircuits = bench.netlist_cells(context)
+
+    # RST held high has one operating point, which the pulses' settled halves must meet
+    cell = bench.logic_cell("rampart_dffr_1")
+    body = [*bench.drive_lines(cell, {"D": 1, "CLK": 0, "RST": 1}, library, context.vdd), bench.instance(cell),
+            ".control", "op", "let low_clock = v(q_n) - v(q)", "print low_clock",
+            *bench.alter_lines(cell, {"D": 1, "CLK": 1, "RST": 1}, library, context.vdd),
+            "op", "let high_clock = v(q_n) - v(q)", "print high_clock", ".endc"]
+    deck = bench.deck_text("DFFR held in reset", context, bench.with_diodes(library, subcircuits),
+                           library["fixture"], body)
+    values = bench.read_values(bench.run_ngspice(deck, context.folder, "reset_held"),
+                               ["low_clock", "high_clock"], "reset_held.out")
+    held = min(values.values()) * 1e3
+    apart = reset_run["figures"]["dffr_apart_mv"]
+    print(f"held in reset: {values}; the reset bench's least separation {apart:.2f} mV")
+    assert apart == pytest.approx(held, abs=3)
+
+
+@built("rampart_dffr_1")
+def test_reset_fall_and_edges_against_ngspice_measures(reset_run, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(reset_run["point"]))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    point = reset_run["point"]
+
+    # Run the bench's deck again with the trapezoidal rule and ngspice's own measures
+    deck = (point / "reset_dffr.sp").read_text()
+    control = deck.index(".option method=gear")
+    second = deck[:control] + "\n".join([
+        ".option method=trap", ".control", "tran 0.1u 1m 0 1u", "let difference = v(q) - v(q_n)",
+        "meas tran set_high find difference at=199u", "meas tran end_high find difference at=299u",
+        "meas tran set_low find difference at=699u", "meas tran end_low find difference at=799u",
+        "meas tran up_high when difference=0 rise=1 from=500u to=600u",
+        "meas tran up_low when difference=0 rise=1 from=900u to=1000u",
+        "meas tran least_high min difference from=510u to=600u",
+        "meas tran least_low min difference from=910u to=1000u",
+        ".endc", ".end"]) + "\n"
+    output = bench.run_ngspice(second, point, "reset_second")
+
+    # Read each measure's value, which a min measure follows with its time
+    names = ["set_high", "end_high", "set_low", "end_low", "up_high", "up_low", "least_high", "least_low"]
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+        assert len(found) == 1, f"ngspice printed {len(found)} values of {name}"
+        values[name] = float(found[0])
+    print(values)
+
+    # Q is set before each pulse and low at its end, in both clock phases
+    assert values["set_high"] > 0.27 and values["set_low"] > 0.27
+    assert values["end_high"] < -0.27 and values["end_low"] < -0.27
+
+    # Each edge crosses once within 10 us of the clock, and stays a full swing up
+    assert 500e-6 < values["up_high"] < 510e-6 and 900e-6 < values["up_low"] < 910e-6
+    assert values["least_high"] >= 0.27 and values["least_low"] >= 0.27

@@ -6,7 +6,7 @@ import pytest
 
 from rampart.characterise import liberty, measure, table, verilog
 from rampart.characterise.cells import CellError, cell, evaluate
-from rampart.characterise.session import (LOADS, SLEWS, Corner, SessionError, fixture_copy,
+from rampart.characterise.session import (LOADS, SLEWS, Corner, SessionError, cell_operating_point, fixture_copy,
                                           fixture_operating_point, nodesets)
 
 
@@ -165,6 +165,30 @@ def test_fixture_operating_point_missing_or_garbled_fails(change, says):
         fixture_operating_point(PRINTED.replace(*change))
 
 
+# Lines of ngspice's print all after an op on the probe fixture with a BUF on it
+PRINTED_CELL = PRINTED + """probe_a = 1.1800000000e+00
+probe_y = 1.1852153000e+00
+probe_y_n = 8.8734530000e-01
+xprobe.t = 3.5123456000e-01
+"""
+
+
+def test_probe_cell_point_renamed_for_a_copy():
+    point = cell_operating_point(PRINTED_CELL, cell("rampart_buf_1"))
+    print(point)
+    assert point == {"probe_y": 1.1852153, "probe_y_n": 0.8873453, "xprobe.t": 0.35123456}
+    assert dict(nodesets(point, "c3")) == {"c3_y": 1.1852153, "c3_y_n": 0.8873453, "xc3.t": 0.35123456}
+    assert "probe_y" not in fixture_operating_point(PRINTED_CELL)
+
+
+@pytest.mark.parametrize("change, says", [(("probe_y_n = 8.8734530000e-01\n", ""), "no probe_y_n"),
+                                          (("xprobe.t = 3.5123456000e-01", "xprobe.t = 3.5x-01"), "garbled")])
+def test_probe_cell_point_missing_or_garbled_fails(change, says):
+    print(f"probe cell's point with {change[0].strip()[:30]!r} made {change[1]!r}")
+    with pytest.raises(SessionError, match=says):
+        cell_operating_point(PRINTED_CELL.replace(*change), cell("rampart_buf_1"))
+
+
 # Liberty
 
 def measured_buffer(**changes):
@@ -247,7 +271,7 @@ def test_verilog_delays_come_from_the_table(tmp_path):
     print(text)
     assert "(A => Y) = (812.3, 350.0);" in text
     assert "(A_N => Y) = (812.3, 350.0);" in text
-    assert "assign Y_N = ~A;" in text
+    assert "assign Y_N = (A ^ A_N) ? (~A) : 1'bx;" in text
 
 
 def test_verilog_from_a_bad_liberty_fails(tmp_path):

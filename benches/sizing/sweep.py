@@ -30,17 +30,17 @@ CORNERS = (Corner("slow_1p08V_m40C", "ss", 1.08, -40), Corner("slow_1p08V_125C",
 def with_length(name, length):
     """Return a cell's schematic with its lower pair at the given length in um."""
     cell = bench.logic_cell(name)
-    gates = set(bench.lower_pair(cell))
+    lower = {device.name for tail in bench.stacked_tails(cell) for device in tail.lower}
     text = (bench.SCHEMATICS / f"{name}.spice").read_text()
     changed, lines = 0, []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].upper().startswith("XM") and words[2] in gates and words[3] == bench.TAIL_NODE:
+        if words and words[0] in lower:
             line, count = re.subn(r"\bl=\S+", f"l={length}u", line)
             changed += count
         lines.append(line)
-    if changed != 2:
-        raise bench.BenchError(f"{name}: {changed} lower devices given the length {length} um, not 2")
+    if changed != len(lower):
+        raise bench.BenchError(f"{name}: {changed} lower devices given the length {length} um, not {len(lower)}")
     return "\n".join(lines) + "\n"
 
 
@@ -58,10 +58,10 @@ def point(task):
     context = bench.Context(folder / "header.spice", folder / "cells.spice", folder, corner.vdd, corner.temp,
                             corner.name)
     cell = bench.logic_cell(name)
-    pair = bench.lower_pair(cell)
-    probes = [bench.probe_of(cell, net) for net in (*pair.values(), bench.TAIL_NODE)]
+    found = bench.stacked_tails(cell)
+    probes = [bench.probe_of(cell, net) for net in bench.stack_nets(found)]
     samples = bench.sample_states(context, bench.configuration(), netlist, cell, probes, "stack")
-    return name, corner.name, length, bench.least_headroom(cell, samples, pair, corner.temp)
+    return name, corner.name, length, bench.least_headroom(cell, samples, found, corner.temp)
 
 
 def main(arguments=None):

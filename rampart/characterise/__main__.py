@@ -2,13 +2,16 @@
 """Characterises every logic cell at every corner and writes the views.
 
     python -m rampart.characterise [--cells CELL ...] [--corners NAME ...] [--jobs N]
+                                   [--netlists FOLDER] [--configuration TOML] [--lef LEF]
+                                   [--work FOLDER] [--out FOLDER]
 
 A pool as wide as the machine runs one ngspice session for each cell and
 corner, each worker in a run folder of its own under build/characterise/. The
 command writes build/lib/rampart_CORNER.lib, build/verilog/rampart.v and
 build/doc/cells.rst, and prints the number of transients and the wall time of
 every session. `make views` copies the three views into lib/, verilog/ and
-doc/.
+doc/. The options move the inputs and the outputs elsewhere, so that a few
+cells can be characterised on other netlists without touching build/.
 """
 
 import argparse
@@ -30,6 +33,7 @@ from rampart.rules import RuleError, corners
 
 WORK = Path("build/characterise")
 NETLISTS = Path("build/extracted")
+CONFIGURATION = Path("signoff/rampart.toml")
 LEF = Path("build/lef/rampart.lef")
 TYPICAL = "typ_1p20V_27C"
 
@@ -66,6 +70,12 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="workers (default: the cores this process may use)")
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the netlists of signoff extract")
+    parser.add_argument("--configuration", default=str(CONFIGURATION),
+                        help="the library's sign-off configuration (default signoff/rampart.toml)")
+    parser.add_argument("--lef", default=str(LEF),
+                        help="LEF that gives each cell's area (default build/lef/rampart.lef)")
+    parser.add_argument("--work", default=str(WORK),
+                        help="folder of the run folders and the measurements (default build/characterise)")
     parser.add_argument("--out", default="build", help="folder for lib/, verilog/ and doc/ (default build)")
     options = parser.parse_args(arguments)
     try:
@@ -78,8 +88,8 @@ def main(arguments=None):
 
 def characterise(options):
     # Read the configuration
-    library = configuration()
-    settings = tomllib.loads(Path("signoff/rampart.toml").read_text())
+    library = configuration(options.configuration)
+    settings = tomllib.loads(Path(options.configuration).read_text())
     names = settings["library"]["cells"]
     step = float(settings["library"].get("step_ns", 0)) * 1e-9
     if step <= 0:
@@ -96,30 +106,32 @@ def characterise(options):
     if options.corners and len(chosen) != len(options.corners):
         raise BenchError(f"unknown corners among {' '.join(options.corners)}")
     netlists = {name: str(Path(options.netlists) / f"{name}.spice") for name in names}
-    areas = liberty.lef_areas(LEF)
+    areas = liberty.lef_areas(options.lef)
     for name in names:
         if name not in areas:
-            raise LefError(f"{LEF} has no MACRO {name}")
+            raise LefError(f"{options.lef} has no MACRO {name}")
 
     # Run the sessions
-    # Start the latches first, whose sessions are the longest, so that no worker is left with one at the end
+    # Start the flip-flops and the latches first, whose sessions are the longest, so that no worker is left
+    # with one at the end
     tasks = [(name, corner, library, netlists, step) for corner in chosen for name in logic]
-    tasks.sort(key=lambda task: cell(task[0]).latch is None)
+    tasks.sort(key=lambda task: (cell(task[0]).flipflop is None, cell(task[0]).latch is None))
     jobs = max(1, min(options.jobs, len(tasks)))
     print(f"characterise: {len(tasks)} sessions of {len(logic)} cells at {len(chosen)} corners on {jobs} workers",
           flush=True)
-    WORK.mkdir(parents=True, exist_ok=True)
+    work = Path(options.work)
+    work.mkdir(parents=True, exist_ok=True)
     counter = multiprocessing.Value("i", 0)
     results = {}
     started = time.monotonic()
     with concurrent.futures.ProcessPoolExecutor(jobs, initializer=start_worker,
-                                                initargs=(counter, WORK)) as pool:
+                                                initargs=(counter, work)) as pool:
         for name, corner_name, measured, runs, seconds in pool.map(session, tasks):
             results[name, corner_name] = measured
             print(f"characterise: {name} {corner_name}: {runs} ngspice transients in one session, "
                   f"{seconds:.1f} s", flush=True)
     print(f"characterise: all sessions in {time.monotonic() - started:.1f} s", flush=True)
-    (WORK / "measurements.pickle").write_bytes(pickle.dumps(results))
+    (work / "measurements.pickle").write_bytes(pickle.dumps(results))
 
     # Write the views
     out = Path(options.out)

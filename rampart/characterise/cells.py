@@ -3,7 +3,8 @@
 
 Each output has its own function in Liberty's syntax. The pairs come from the
 schematic's pin directions, so an output Y has its complement Y_N and an
-input A its complement A_N.
+input A its complement A_N. A flip-flop's output moves only at an edge of its
+clock or its clear, so it has no combinational arc.
 """
 
 import itertools
@@ -11,7 +12,7 @@ import re
 from dataclasses import dataclass
 
 from rampart.bench import BenchError, logic_cell
-from rampart.functions import FUNCTIONS, LATCHES
+from rampart.functions import FLIPFLOPS, FUNCTIONS, LATCHES
 
 
 class CellError(Exception):
@@ -36,13 +37,20 @@ class Cell:
     outputs: tuple
     functions: dict
     latch: dict = None
+    flipflop: dict = None
+
+    @property
+    def storage(self):
+        """Return the latch's or the flip-flop's pins, or None for a combinational cell."""
+        return self.latch or self.flipflop
 
     def value(self, pin, state):
-        """Return an output's value (0 or 1) for a state of the true inputs, or None where a latch holds."""
+        """Return an output's value (0 or 1) for a state of the true inputs, or None where a latch or a
+        flip-flop holds."""
         if pin.endswith("_N") and pin[:-2] in self.functions:
             value = self.value(pin[:-2], state)
             return None if value is None else 1 - value
-        if self.latch and not state[self.latch["enable"]]:
+        if self.flipflop or self.latch and not state[self.latch["enable"]]:
             return None
         return int(evaluate(self.functions[pin], state))
 
@@ -50,9 +58,9 @@ class Cell:
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
     def function(self, pin):
-        """Return an output's function in Liberty's syntax; a latch's outputs are the states IQ and IQB
-        of its two latch groups, one for each rail."""
-        if self.latch:
+        """Return an output's function in Liberty's syntax; the outputs of a latch or a flip-flop are
+        the states IQ and IQB of its two groups, one for each rail."""
+        if self.storage:
             return "IQB" if pin.endswith("_N") else "IQ"
         if pin.endswith("_N") and pin[:-2] in self.functions:
             return f"!({self.functions[pin[:-2]]})" if len(self.inputs) > 1 else f"!{self.functions[pin[:-2]]}"
@@ -151,4 +159,8 @@ def cell(name):
     if latch and (latch["data"] not in pairs.inputs or latch["enable"] not in pairs.inputs
                   or latch["output"] not in pairs.outputs):
         raise CellError(f"{name}: the latch's pins {latch} are not its pairs")
-    return Cell(name, pairs.ports, pairs.inputs, pairs.outputs, FUNCTIONS[name], latch)
+    flipflop = FLIPFLOPS.get(name)
+    if flipflop and (any(flipflop[key] not in pairs.inputs for key in ("data", "clock", "clear"))
+                     or flipflop["output"] not in pairs.outputs):
+        raise CellError(f"{name}: the flip-flop's pins {flipflop} are not its pairs")
+    return Cell(name, pairs.ports, pairs.inputs, pairs.outputs, FUNCTIONS[name], latch, flipflop)

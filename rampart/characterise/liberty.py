@@ -4,10 +4,13 @@
 Both rails of every pair are pins. A true input names its complement with
 complementary_pin, and every arc from a true input is written again from its
 complement with the opposite sense, so that static timing bounds the later
-rail (second review, S1). Delays are taken at 50% of each output's swing and
-slews between 20% and 80% of it. Internal energy is what the supplies give
-beyond leakage, less C VDD^2 / 2 for each switching output, as a timer adds
-that back, so it is negative for a cell whose supply current does not move.
+rail (second review, S1). A latch and a flip-flop name both rails of each
+pair in their storage groups, and a flip-flop's clear arcs make only the
+edge that the clear gives each output. Delays are taken at 50% of each
+output's swing and slews between 20% and 80% of it. Internal energy is what
+the supplies give beyond leakage, less C VDD^2 / 2 for each switching
+output, as a timer adds that back, so it is negative for a cell whose supply
+current does not move.
 """
 
 from pathlib import Path
@@ -83,6 +86,8 @@ def cell_text(cell, measured, area):
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     if cell.latch:
         lines += latch_groups(cell)
+    elif cell.flipflop:
+        lines += flipflop_groups(cell)
 
     # Pins in the schematic's order
     true_inputs = {rail: pin for pin in cell.inputs for rail in (pin, f"{pin}_N")}
@@ -117,17 +122,37 @@ def latch_groups(cell):
             "    }"]
 
 
-def max_capacitance(tables, rail, what):
+def flipflop_groups(cell):
+    """Return a flip-flop's two groups, IQ for the true output and IQB for its complement.
+
+    Each names both rails of the data, the clock and the clear, as the latch
+    groups do, so that OpenSTA builds register arcs from D_N and CLK_N too and
+    no combinational path through the flip-flop. The complement's group takes
+    "D_N & !D" and is preset where the true output is cleared, so that Q_N
+    keeps the data's negative sense.
+    """
+    data, clock, clear = (cell.flipflop[key] for key in ("data", "clock", "clear"))
+    clocked, cleared = f"{clock} & !{clock}_N", f"{clear} & !{clear}_N"
+    return ["    ff (IQ, IQN) {", f'      next_state : "{data} & !{data}_N";', f'      clocked_on : "{clocked}";',
+            f'      clear : "{cleared}";', "    }",
+            "    ff (IQB, IQBN) {", f'      next_state : "{data}_N & !{data}";', f'      clocked_on : "{clocked}";',
+            f'      preset : "{cleared}";', "    }"]
+
+
+def max_capacitance(tables, rail, what, edges=None):
     """Return the greatest load, in F, at which every transition table of an output stays within the
     library's greatest slew, by linear interpolation between the table's loads.
 
-    tables holds each arc's {name: slews by loads array} of the output. A
-    transition past the greatest slew at the least load fails.
+    tables holds each arc's {name: slews by loads array} of the output, and
+    edges, where given, the edges ("rise", "fall") that each arc makes; by
+    default each makes both. A transition past the greatest slew at the least
+    load fails.
     """
     limit = SLEWS[-1]
     least = LOADS[-1]
-    for found in tables:
-        for name in ("rise_transition", "fall_transition"):
+    for number, found in enumerate(tables):
+        made = edges[number] if edges else ("rise", "fall")
+        for name in (f"{edge}_transition" for edge in made):
             values = np.asarray(found.get(name), dtype=float)
             if values.shape != (len(SLEWS), len(LOADS)) or not np.isfinite(values).all():
                 raise LibertyError(f"{what}: the {name} table of {rail} is missing or garbled")
@@ -154,51 +179,93 @@ def input_pin(cell, rail, pin, measured):
         lines.append(f'      complementary_pin : "{pin}_N";')
     lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
               f"      capacitance : {capacitance[rail] / CAPACITANCE:.6g};"]
-    if cell.latch and pin == cell.latch["data"]:
+    if constrained(cell, pin):
         lines += constraint_groups(cell, rail, measured)
     return lines + ["    }"]
 
 
-def constraint_groups(cell, rail, measured):
-    """Return the setup and hold of a data rail against the closing edge of each enable rail.
+def constrained(cell, pin):
+    """Return {kind: edges of the true pin} of the constraints on an input, empty for none.
 
-    The enable closes as it falls, which is its complement's rise. A data rail's
-    rise is the true data's rise, or its fall for the complement.
+    A latch's or a flip-flop's data has a setup and a hold for each edge. A
+    flip-flop's clear has a recovery and a removal for the edge that lets go
+    of the reset, its fall.
+    """
+    if cell.storage and pin == cell.storage["data"]:
+        return {"setup": (1, 0), "hold": (1, 0)}
+    if cell.flipflop and pin == cell.flipflop["clear"]:
+        return {"recovery": (0,), "removal": (0,)}
+    return {}
+
+
+def constraint_groups(cell, rail, measured):
+    """Return the constraints of an input rail against the storing edge of each clock rail.
+
+    A latch's enable closes as it falls, which is its complement's rise, and a
+    flip-flop's clock stores as it rises, which is its complement's fall. A
+    rail's rise is the true pin's rise, or its fall for the complement. The
+    tables are keyed by the true pin's edge.
     """
     found = measured.get("constraints", {})
-    enable = cell.latch["enable"]
     inverted = rail.endswith("_N")
+    pin = rail[:-2] if inverted else rail
+    if cell.latch:
+        clock = cell.latch["enable"]
+        clocks = ((clock, "falling"), (f"{clock}_N", "rising"))
+    else:
+        clock = cell.flipflop["clock"]
+        clocks = ((clock, "rising"), (f"{clock}_N", "falling"))
     lines = []
-    for related, edge in ((enable, "falling"), (f"{enable}_N", "rising")):
-        for kind in ("setup", "hold"):
+    for related, edge in clocks:
+        for kind, edges in constrained(cell, pin).items():
             lines += ["      timing () {", f'        related_pin : "{related}";',
                       f"        timing_type : {kind}_{edge};"]
             for name, value in (("rise_constraint", 1), ("fall_constraint", 0)):
                 key = (kind, value ^ inverted)
+                if key[1] not in edges:
+                    continue
                 if key not in found:
-                    raise LibertyError(f"{cell.name}: no {kind} of {cell.latch['data']}={key[1]}")
+                    raise LibertyError(f"{cell.name}: no {kind} of {pin} {'rising' if key[1] else 'falling'}")
                 values = np.asarray(found[key], float)
                 if values.shape != (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)) or not np.isfinite(values).all():
-                    raise LibertyError(f"{cell.name}: the {kind} table of {cell.latch['data']}={key[1]} is garbled")
+                    raise LibertyError(f"{cell.name}: the {kind} table of {pin} "
+                                       f"{'rising' if key[1] else 'falling'} is garbled")
                 lines.append(table_text(name, "constraint_template", values / TIME, "        "))
             lines.append("      }")
     return lines
 
 
 def arcs_of(cell, rail):
-    """Return the timing arcs of an output rail: (key, related, sense, timing type, when)."""
+    """Return the timing arcs of an output rail: (key, related, sense, timing type, when, edges).
+
+    edges are the output's edges that the arc makes. A flip-flop's clear
+    makes the true output fall, as timing type clear, and its complement
+    rise, as preset.
+    """
     arcs = [arc for arc in cell.arcs() if arc.pin == rail]
+    both = ("rise", "fall")
     found = []
     for arc in arcs:
         twins = sum(1 for other in arcs if other.related == arc.related) > 1
         when = condition(arc.side) if twins else None
         key = (rail, arc.related, arc.side, "arc")
-        found += [(key, arc.related, arc.sense, "combinational", when),
-                  (key, f"{arc.related}_N", opposite(arc.sense), "combinational", when)]
+        found += [(key, arc.related, arc.sense, "combinational", when, both),
+                  (key, f"{arc.related}_N", opposite(arc.sense), "combinational", when, both)]
     if cell.latch:
         key = (rail, cell.latch["enable"], (), "clock")
-        found += [(key, cell.latch["enable"], None, "rising_edge", None),
-                  (key, f"{cell.latch['enable']}_N", None, "falling_edge", None)]
+        found += [(key, cell.latch["enable"], None, "rising_edge", None, both),
+                  (key, f"{cell.latch['enable']}_N", None, "falling_edge", None, both)]
+    if cell.flipflop:
+        clock, clear = cell.flipflop["clock"], cell.flipflop["clear"]
+        key = (rail, clock, (), "clock")
+        found += [(key, clock, None, "rising_edge", None, both), (key, f"{clock}_N", None, "falling_edge", None, both)]
+        key = (rail, clear, (), "clear")
+        if rail.endswith("_N"):
+            found += [(key, clear, "positive_unate", "preset", None, ("rise",)),
+                      (key, f"{clear}_N", "negative_unate", "preset", None, ("rise",))]
+        else:
+            found += [(key, clear, "negative_unate", "clear", None, ("fall",)),
+                      (key, f"{clear}_N", "positive_unate", "clear", None, ("fall",))]
     return found
 
 
@@ -211,13 +278,11 @@ def output_pin(cell, rail, measured):
     for key, *_ in arcs:
         if key not in tables:
             raise LibertyError(f"{cell.name}: no tables of {key[1]} to {rail}")
-    limit = max_capacitance([tables[key] for key, *_ in arcs], rail, cell.name)
+    limit = max_capacitance([tables[key] for key, *_ in arcs], rail, cell.name, [arc[-1] for arc in arcs])
     lines = [f"    pin ({rail}) {{", "      direction : output;", f'      function : "{cell.function(rail)}";',
              "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
              f"      max_capacitance : {limit / CAPACITANCE:.6g};"]
-    for key, related, sense, kind, when in arcs:
-        if key not in tables:
-            raise LibertyError(f"{cell.name}: no tables of {key[1]} to {rail}")
+    for key, related, sense, kind, when, edges in arcs:
         found = tables[key]
         lines += ["      timing () {", f'        related_pin : "{related}";']
         if sense:
@@ -225,7 +290,7 @@ def output_pin(cell, rail, measured):
         lines.append(f"        timing_type : {kind};")
         if when:
             lines.append(f'        when : "{when}";')
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for name in (name for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")):
             if name not in found:
                 raise LibertyError(f"{cell.name}: no {name} of {key[1]} to {rail}")
             values = numbers(found[name], TIME, f"{cell.name} {name} of {key[1]} to {rail}")
@@ -235,16 +300,16 @@ def output_pin(cell, rail, measured):
         lines.append("      }")
 
     # Energy from each true input's arcs, once for each side state
-    for key, related, sense, kind, when in arcs:
+    for key, related, sense, kind, when, edges in arcs:
         if related != key[1]:
             continue
         energy = energies.get(key)
-        if not energy or set(energy) != {"rise", "fall"}:
-            raise LibertyError(f"{cell.name}: no rise and fall energy of {key[1]} to {rail}")
+        if not energy or set(energy) != set(edges):
+            raise LibertyError(f"{cell.name}: no {' and '.join(edges)} energy of {key[1]} to {rail}")
         lines += ["      internal_power () {", f'        related_pin : "{related}";']
         if when:
             lines.append(f'        when : "{when}";')
-        for edge in ("rise", "fall"):
+        for edge in edges:
             values = numbers(energy[edge], ENERGY, f"{cell.name} {edge} energy of {key[1]} to {rail}")
             lines.append(table_text(f"{edge}_power", "energy_template", values, "        "))
         lines.append("      }")

@@ -7,14 +7,21 @@ BUFs. Every copy has its own supply, input sources and bias fixture. Each
 transient moves one input pair with one slew, so it gives a whole row of
 four loads of every table that the move reaches (R10). A latch also has its
 clock arcs, and its setup and hold against the closing clock edge, which a
-search with a fixed number of steps finds for the four points of a two by two
-table at once. ngspice runs in pipe mode, so that one session serves every
-transient and the search. The session loads two circuits, the four copies
-and the two chains, so that a transient simulates only the copies it moves.
-The runs use the sign-off's own simulator tolerances and its way of timing a
-trial. Every circuit starts its operating point from the fixture's own, which
-a first small circuit finds once, so that each transient's operating point
-takes a few iterations instead of a gmin stepping through every bias block.
+search with a fixed number of steps finds for the four points of a two by
+two table at once. ngspice runs in pipe mode, so that one session serves
+every transient and the search. A flip-flop has its clock arcs from the
+rising edge, its clear arcs from a stored 1 in both clock phases, and its
+setup and hold and its recovery and removal against the rising clock edge.
+Each pair of these comes from one search, since both judge the same race.
+Its trials start at rest with 0 stored, which the deck holds on each copy's
+outputs while ngspice finds the operating point, so that the master holds a
+settled old value at every race. The session loads two circuits, the four
+copies and the two chains, so that a transient simulates only the copies it
+moves. The runs use the sign-off's own simulator tolerances and its way of
+timing a trial. Every circuit starts its operating point from the fixture's
+own, which a first small circuit finds once, so that each transient's
+operating point takes a few iterations instead of a gmin stepping through
+every bias block.
 """
 
 import os
@@ -28,6 +35,7 @@ import numpy as np
 from rampart.bench import BIAS_CELL, BUFFER_CELL, input_levels
 from rampart.characterise import measure
 from rampart.characterise.cells import Cell
+from rampart.rules import SWING
 
 # Table indices, the same at every corner
 SLEWS = (0.2e-6, 0.8e-6, 3.2e-6, 12.8e-6)
@@ -40,6 +48,11 @@ CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
 # race is given after its last edge to decide what the latch holds
 SEARCH_STEPS = 6
 RACE_SETTLE = 20e-6
+
+# How far a flip-flop's searches reach either way beyond half the two ramps, in its slowest delay
+# from the clock or the clear at the first slew and load. On the extracted DFFR that delay is the
+# clear's 2.2 to 2.4 us and the constraints 1.7 to 2.9 us at every corner.
+FLIPFLOP_REACH = 2
 
 # Fan-outs of the cell table, in BUF inputs, and the slew that drives their first BUF
 FANOUTS = (1, 4)
@@ -205,12 +218,16 @@ class Session:
         self.netlists = netlists
         self.quick = step * QUICK_PER_STEP
         arcs = cell.arcs()
-        if not arcs:
+        if cell.flipflop:
+            self.chain_input, self.chain_side = cell.flipflop["clock"], {cell.flipflop["data"]: 1}
+        elif not arcs:
             raise SessionError(f"{cell.name}: no input moves an output")
-        self.chain_input, self.chain_side = arcs[0].related, dict(arcs[0].side)
+        else:
+            self.chain_input, self.chain_side = arcs[0].related, dict(arcs[0].side)
         self.trials = self._trials()
         self.runs = 0
         self.operating_point = {}
+        self.state_points = {}
 
     # Levels and nodes
 
@@ -234,6 +251,8 @@ class Session:
 
     def _trials(self):
         cell, trials = self.cell, []
+        if cell.flipflop:
+            return self._flipflop_trials()
         for related, side in dict.fromkeys((arc.related, arc.side) for arc in cell.arcs()):
             for slew in SLEWS:
                 for rising in (1, 0):
@@ -255,14 +274,43 @@ class Session:
                                       [(self.chain_input, CHAIN_SLEW, rising)], self.chain_copies()))
         return trials
 
+    def _flipflop_trials(self):
+        """Return a flip-flop's trials. Each starts at rest with the clock low and 0 stored, the state that
+        the deck holds while ngspice finds the operating point, and stores what it needs a step at a time
+        before the measured edge."""
+        data, clock, clear = (self.cell.flipflop[key] for key in ("data", "clock", "clear"))
+        quick, tables, chains = self.quick, self.table_copies(), self.chain_copies()
+        rest = {clear: 0, clock: 0, data: 1}
+        store = (clock, quick, 1)
+        turn = ((clock, quick, 0), (data, quick, 0))
+        trials = []
+        for slew in SLEWS:
+
+            # Store 1 at the measured edge, then 0 after a stored 1
+            trials.append(self._plain("clock", clock, {data: 1}, rest, [(clock, slew, 1)], tables))
+            trials.append(self._plain("clock", clock, {data: 0}, rest, [store, turn, (clock, slew, 1)], tables))
+
+            # Clear a stored 1 with the clock high, then with it low
+            trials.append(self._plain("clear", clear, {clock: 1}, rest, [store, (clear, slew, 1)], tables))
+            trials.append(self._plain("clear", clear, {clock: 0}, rest, [store, (clock, quick, 0), (clear, slew, 1)],
+                                      tables))
+
+        # Raise the data alone while the master is open, for its capacitance
+        trials.append(self._plain("data", data, {clock: 0}, dict(rest, **{data: 0}), [(data, SLEWS[0], 1)], tables))
+        trials.append(self._plain("chain", clock, {data: 1}, rest, [(clock, CHAIN_SLEW, 1)], chains))
+        trials.append(self._plain("chain", clock, {data: 0}, rest, [store, turn, (clock, CHAIN_SLEW, 1)], chains))
+        return trials
+
     def _plain(self, kind, related, side, start, moves, copies):
-        """Return a trial whose moves follow one another a step apart, each copy alike."""
+        """Return a trial whose moves follow one another a step apart, each copy alike. A move is
+        (pin, slew, value), or a tuple of such moves made at once; the last move is the one measured."""
         step = self.step
-        events, time = [], 0.0
-        for number, (pin, slew, value) in enumerate(moves):
-            ramp = slew * RAMP_PER_SLEW
-            time = (number * step if number else 0.0) + 0.02 * step + ramp
-            events.append((pin, time, slew, value))
+        if isinstance(moves[-1][0], tuple):
+            raise SessionError(f"{self.cell.name}: a trial's measured move is not a single edge: {moves[-1]}")
+        events = []
+        for number, group in enumerate(moves):
+            for pin, slew, value in (group if isinstance(group[0], tuple) else (group,)):
+                events.append((pin, number * step + 0.02 * step + slew * RAMP_PER_SLEW, slew, value))
         last_ramp = moves[-1][1] * RAMP_PER_SLEW
         self.count = getattr(self, "count", 0) + 1
         trial = Trial(f"t{self.count}", kind, related, side, start, {prefix: events for prefix in copies}, copies)
@@ -299,16 +347,21 @@ class Session:
     def title(self, circuit):
         return f"{self.cell.name} at {self.corner.name}, {circuit}"
 
-    def deck(self, circuit):
-        """Return one circuit of the session, the four copies or the two chains, with its first trial's sources."""
+    def deck(self, circuit, state=None):
+        """Return one circuit of the session, the four copies or the two chains, with its first trial's sources.
+
+        Given a start state, the copies start each operating point from the
+        probe cell's own in that state, and the circuit takes that state's trials.
+        """
         cell = self.cell
         names = dict.fromkeys([cell.name, BIAS_CELL, BUFFER_CELL])
-        copies = self.table_copies() if circuit == "copies" else self.chain_copies()
+        copies = self.table_copies() if circuit.startswith("copies") else self.chain_copies()
         lines = [f"* {self.title(circuit)}", *header(self.corner),
                  *(f".include {Path(self.netlists[name]).resolve()}" for name in names), "vvss vss 0 0"]
-        if circuit == "copies":
+        if circuit.startswith("copies"):
             lines.append(f"iprobe_iref 0 c0_{BIAS_IREF} dc 0 ac 0")
-        first = next(trial for trial in self.trials if (trial.kind == "chain") == (circuit == "chains"))
+        first = next(trial for trial in self.trials if (trial.kind == "chain") == (circuit == "chains")
+                     and (state is None or self.circuit_of(trial) == circuit))
         sources = self.sources(first)
         for prefix in copies:
             lines += [f"* copy {prefix} and its own bias fixture", fixture_copy(self.library["fixture"], prefix),
@@ -316,7 +369,7 @@ class Session:
             lines += [self._source(name, points) for name, points in sources.items()
                       if name.startswith(f"v{prefix}_")]
             lines.append(self._instance(f"x{prefix}", prefix, cell))
-            if circuit == "copies":
+            if circuit.startswith("copies"):
                 load = LOADS[self.table_copies().index(prefix)]
                 lines += [f"c{self.node(prefix, rail)} {self.node(prefix, rail)} 0 {load:.6g}"
                           for rail in self.outputs()]
@@ -324,20 +377,86 @@ class Session:
                 lines += [f"v{prefix}_drive_vdd {prefix}_drive_vdd 0 {{vdd}}"]
                 lines += self._chain(prefix, FANOUTS[self.chain_copies().index(prefix)])
 
-        # Start every bias block at the fixture's own operating point
+        # Start every bias block at the fixture's own operating point, and every copy at the probe cell's
         for prefix in copies:
             lines += [f".nodeset v({node})={volts:.9g}" for node, volts in nodesets(self.operating_point, prefix)]
+            if state is not None:
+                lines += [f".nodeset v({node})={volts:.9g}"
+                          for node, volts in nodesets(self.state_points[state], prefix)]
+
+        # Hold the flip-flop's outputs at a stored 0 while ngspice finds each operating point, so that
+        # trials start with no reset to let go. After a reset let go, the master's high rail still
+        # crept up 50 us later, which made the setup of a falling D 0.4 us short at tt, 27 C. A
+        # nodeset instead left the slave between its two states at ss, -40 C, where the operating
+        # point fell back on gmin stepping.
+        if cell.flipflop:
+            output = cell.flipflop["output"]
+            for prefix in copies:
+                lines.append(f".ic v({self.node(prefix, output)})={self.corner.vdd - SWING:.9g} "
+                             f"v({self.node(prefix, output + '_N')})={self.corner.vdd:.9g}")
 
         options = f"{OPTIONS} abstol={LIGHT * self.corner.vdd / self.step / 1000:.3g}"
         lines += [f".option noinit {options}", ".end"]
         return "\n".join(lines) + "\n"
 
     def fixture_deck(self):
-        """Return a circuit of one bias fixture alone, whose operating point starts every copy's."""
+        """Return a circuit of one bias fixture, whose operating point starts every copy's.
+
+        A cell with no storage also gets one probe copy on the fixture, whose
+        operating point in each start state starts the copies of that state.
+        """
         lines = [f"* {self.title('fixture')}", *header(self.corner),
                  f".include {Path(self.netlists[BIAS_CELL]).resolve()}", "vvss vss 0 0",
-                 fixture_copy(self.library["fixture"], FIXTURE_PREFIX), f".option noinit {OPTIONS}", ".end"]
+                 fixture_copy(self.library["fixture"], FIXTURE_PREFIX)]
+        states = self.start_states()
+        if states:
+            first = next(iter(states.values()))
+            lines += [f".include {Path(self.netlists[self.cell.name]).resolve()}",
+                      f"v{FIXTURE_PREFIX}_vdd {FIXTURE_PREFIX}_vdd 0 {{vdd}}"]
+            for pin in self.cell.inputs:
+                low, high = self.levels(pin)
+                for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
+                    lines.append(f"v{self.node(FIXTURE_PREFIX, rail)} {self.node(FIXTURE_PREFIX, rail)} 0 "
+                                 f"dc {high if first[pin] ^ inverted else low:.9g}")
+            lines.append(self._instance(f"x{FIXTURE_PREFIX}", FIXTURE_PREFIX, self.cell))
+        lines += [f".option noinit {OPTIONS}", ".end"]
         return "\n".join(lines) + "\n"
+
+    def start_states(self):
+        """Return the start states of the copies' trials, {circuit name: state}, for a cell with no storage.
+
+        At -40 C a three-stage cell's operating point fell back on gmin stepping
+        in every transient when only its bias block had a start, which took
+        about 4 s of each. A start from the same state's own point takes none.
+        """
+        if self.cell.storage:
+            return {}
+        found = {}
+        for trial in self.trials:
+            if trial.kind != "chain":
+                found.setdefault(self.circuit_of(trial), dict(trial.start))
+        return found
+
+    def circuit_of(self, trial):
+        """Return the name of the circuit that a trial runs in."""
+        if trial.kind == "chain":
+            return "chains"
+        if self.cell.storage:
+            return "copies"
+        return "copies " + " ".join(f"{pin}={value}" for pin, value in sorted(trial.start.items()))
+
+    def probe_states(self, spice):
+        """Find the probe cell's operating point in each start state; return {circuit name: {node: volts}}."""
+        found = {}
+        for circuit, state in self.start_states().items():
+            commands = []
+            for pin in self.cell.inputs:
+                low, high = self.levels(pin)
+                for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
+                    commands.append(f"alter v{self.node(FIXTURE_PREFIX, rail)} dc = "
+                                    f"{high if state[pin] ^ inverted else low:.9g}")
+            found[circuit] = cell_operating_point(spice.run(commands + ["op", "print all"]), self.cell)
+        return found
 
     def _instance(self, name, prefix, cell):
         nodes = []
@@ -369,8 +488,8 @@ class Session:
         return lines
 
     def probes(self, circuit):
-        probes = [f"i({BIAS_SUPPLY}_c0)"] if circuit == "copies" else []
-        for prefix in (self.table_copies() if circuit == "copies" else self.chain_copies()):
+        probes = [f"i({BIAS_SUPPLY}_c0)"] if circuit.startswith("copies") else []
+        for prefix in (self.table_copies() if circuit.startswith("copies") else self.chain_copies()):
             rails = [rail for pin in self.cell.inputs for rail in (pin, f"{pin}_N")] + self.outputs()
             probes += [f"v({self.node(prefix, rail)})" for rail in rails]
             if prefix in self.table_copies():
@@ -382,7 +501,7 @@ class Session:
 
     def transient(self, spice, trial):
         """Run one trial through the pipe, in its circuit, and return its waves."""
-        circuit = "chains" if trial.kind == "chain" else "copies"
+        circuit = self.circuit_of(trial)
         if spice.current != circuit:
             spice.select(self.title(circuit))
             spice.run([f"save {' '.join(self.probes(circuit))}"])
@@ -413,16 +532,23 @@ class Session:
         spice = Ngspice(folder / "fixture.sp", folder)
         try:
 
-            # Find the fixture's operating point, then load the two circuits that start from it
+            # Find the fixture's operating point and the probe cell's in each start state
             self.operating_point = fixture_operating_point(spice.run(["op", "print all"]))
-            for circuit in ("copies", "chains"):
-                (folder / f"{circuit}.sp").write_text(self.deck(circuit))
-            spice.run(["set wr_singlescale", "set wr_vecnames", "source copies.sp", "source chains.sp"])
+            self.state_points = self.probe_states(spice)
+
+            # Load the circuits that start from them
+            circuits = [(name, name) for name in self.state_points] or [("copies", None)]
+            decks = []
+            for number, (circuit, state) in enumerate(circuits + [("chains", None)]):
+                path = folder / (f"copies{number}.sp" if state else f"{circuit}.sp")
+                path.write_text(self.deck(circuit, state))
+                decks.append(f"source {path.name}")
+            spice.run(["set wr_singlescale", "set wr_vecnames", *decks])
             spice.current = None
             waves = {trial.name: self.transient(spice, trial) for trial in self.trials}
             measured = self.measure(waves)
-            if self.cell.latch:
-                measured["constraints"] = self.constraints(spice)
+            if self.cell.storage:
+                measured["constraints"] = self.constraints(spice, measured["tables"])
             measured["bias_capacitance"] = self._bias_pins(spice)
         finally:
             spice.close()
@@ -430,9 +556,10 @@ class Session:
 
     def _bias_pins(self, spice):
         """Return the capacitance of the bias block's IREF and VSWREF pins, from two AC runs."""
-        if spice.current != "copies":
-            spice.select(self.title("copies"))
-            spice.current = "copies"
+        circuit = next(iter(self.state_points), "copies")
+        if spice.current != circuit:
+            spice.select(self.title(circuit))
+            spice.current = circuit
         radians = 2 * np.pi * PROBE_FREQUENCY
         swing, reference = f"{BIAS_SWING}_c0", f"c0_{BIAS_IREF}"
         output = spice.run(["save all", f"alter {swing} ac = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
@@ -446,56 +573,104 @@ class Session:
         except (KeyError, ValueError) as error:
             raise SessionError(f"no readable capacitance of a bias pin: {error}") from error
 
-    # Setup and hold
+    # Setup and hold, recovery and removal
 
-    def constraints(self, spice):
-        """Return {(kind, data value): 2 by 2 table} of setup and hold against the closing clock edge.
+    def constraints(self, spice, tables):
+        """Return {(kind, edge): 2 by 2 table} of the constraints against the clock edge that stores.
 
-        Each search moves the data's edge against the clock's over a fixed number
-        of steps, for the four points of a table at once, one per copy, all with
-        the light load. The table holds the offset on the side where the latch
-        works: it stores the new value for setup and keeps the old one for hold.
+        The edge is that of the constrained true input, 1 rising and 0 falling,
+        as Liberty's rise_constraint and fall_constraint state it. A latch has
+        the setup and hold of its data against the closing edge. A flip-flop
+        has the setup and hold of its data and the recovery and removal of its
+        clear against the rising edge. Each search moves one edge against the
+        clock's over a fixed number of steps, for the four points of a table at
+        once, one per copy, all with the light load. A flip-flop's searches
+        reach as far as a few of its slowest delays from tables, so that they
+        end as finely at every corner.
         """
-        data, enable = self.cell.latch["data"], self.cell.latch["enable"]
         points = [(clock, slew) for clock in CONSTRAINT_SLEWS for slew in CONSTRAINT_SLEWS]
+        reach = [CONSTRAINT_REACH + (clock + slew) * RAMP_PER_SLEW for clock, slew in points]
         found = {}
-        for kind in ("setup", "hold"):
-            for value in (1, 0):
-                reach = [CONSTRAINT_REACH + (clock + slew) * RAMP_PER_SLEW for clock, slew in points]
-                low, high = [-distance for distance in reach], list(reach)
-                results = {"low": self._race(spice, kind, value, low, points),
-                           "high": self._race(spice, kind, value, high, points)}
-                for number, (fails, works) in enumerate(zip(results["low"], results["high"])):
-                    if fails >= 0 or works <= 0:
-                        raise SessionError(f"{self.cell.name} at {self.corner.name}: the {kind} search of "
-                                           f"{data}={value} at point {points[number]} has no bracket: the latch "
-                                           f"{'works' if fails >= 0 else 'fails'} at both ends")
-                scores_low, scores_high = list(results["low"]), list(results["high"])
-                for _ in range(SEARCH_STEPS):
-                    trial = []
-                    for number in range(len(points)):
-                        guess = low[number] - scores_low[number] * (high[number] - low[number]) / (
-                            scores_high[number] - scores_low[number])
-                        middle = (low[number] + high[number]) / 2
-                        inside = low[number] + 0.1 * (high[number] - low[number]) < guess < \
-                            high[number] - 0.1 * (high[number] - low[number])
-                        trial.append(guess if inside else middle)
-                    scores = self._race(spice, kind, value, trial, points)
-                    for number, score in enumerate(scores):
-                        if score > 0:
-                            high[number], scores_high[number] = trial[number], score
-                        else:
-                            low[number], scores_low[number] = trial[number], score
-                found[(kind, value)] = np.array(high).reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
+        if self.cell.latch:
+            for kind in ("setup", "hold"):
+                for value in (1, 0):
+
+                    # Store the new value for setup and keep the old one for hold
+                    edge = value if kind == "setup" else 1 - value
+                    found[(kind, edge)], _ = self._search(
+                        lambda offsets: self._race(spice, kind, value, offsets, points), reach,
+                        f"{kind} of {self.cell.latch['data']}={value}", points)
+            return found
+
+        # Judge setup and hold on the data's race, and recovery and removal on the clear's
+        data, clear = self.cell.flipflop["data"], self.cell.flipflop["clear"]
+        slowest = measure.greatest((found[name][0, 0] for key, found in tables.items() if key[3] in ("clock", "clear")
+                                    for name in found if name.startswith("cell_")), f"{self.cell.name} delay")
+        reach = [FLIPFLOP_REACH * slowest + (clock + slew) * RAMP_PER_SLEW / 2 for clock, slew in points]
+        for pin, edge, kinds in ((data, 1, ("setup", "hold")), (data, 0, ("setup", "hold")),
+                                 (clear, 0, ("recovery", "removal"))):
+            first, second = self._search(lambda offsets: self._flipflop_race(spice, pin, edge, offsets, points),
+                                         reach, f"{' and '.join(kinds)} of {pin}={edge}", points, both=True)
+            found[(kinds[0], edge)], found[(kinds[1], edge)] = first, -second
         return found
 
+    def _search(self, race, reach, what, points, both=False):
+        """Return the least offset at which the first score of a race is positive, as a 2 by 2 table, and
+        with both, the greatest offset at which the second is.
+
+        race(offsets) gives each copy's scores, positive where the cell works.
+        The first works at the bracket's high end and fails at its low end. The
+        second, where there is one, works at the low end and fails at the high
+        end. Each limit keeps a bracket of its own, and every race narrows both.
+        Each step a secant guesses inside the wider of a copy's two brackets,
+        since a band where neither works, as a glitch of a removal, parts them.
+        A race mostly ends plainly on one side, so the secant takes each score
+        as a share of its room on its own side, and its guess between two plain
+        ends is a halving.
+        """
+        low, high = [-distance for distance in reach], list(reach)
+        ends = {"low": race(low), "high": race(high)}
+        for number, (fails, works) in enumerate(zip(ends["low"], ends["high"])):
+            if fails[0] >= 0 or works[0] <= 0 or both and (fails[1] <= 0 or works[1] >= 0):
+                raise SessionError(f"{self.cell.name} at {self.corner.name}: the search of the {what} at point "
+                                   f"{points[number]} has no bracket: its scores are {fails} at "
+                                   f"{low[number] * 1e6:.3g} us and {works} at {high[number] * 1e6:.3g} us")
+
+        # Brackets of each limit and copy: [low end, high end, steering score at each]
+        limits = range(2 if both else 1)
+        brackets = [[[low[number], high[number], steering(ends["low"][number][limit]),
+                      steering(ends["high"][number][limit])] for number in range(len(points))] for limit in limits]
+        for _ in range(SEARCH_STEPS):
+            trial = []
+            for number in range(len(points)):
+                start, end, score_start, score_end = max((brackets[limit][number] for limit in limits),
+                                                         key=lambda bracket: bracket[1] - bracket[0])
+                guess = start - score_start * (end - start) / (score_end - score_start)
+                inside = start + 0.1 * (end - start) < guess < end - 0.1 * (end - start)
+                trial.append(guess if inside else (start + end) / 2)
+
+            # Narrow each bracket that holds the offset, on the side where its score falls
+            for number, scores in enumerate(race(trial)):
+                for limit in limits:
+                    bracket = brackets[limit][number]
+                    if bracket[0] < trial[number] < bracket[1]:
+                        works_high = limit == 0
+                        side = 1 if (scores[limit] > 0) == works_high else 0
+                        bracket[side], bracket[side + 2] = trial[number], steering(scores[limit])
+        shape = (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
+        first = np.array([bracket[1] for bracket in brackets[0]]).reshape(shape)
+        second = np.array([bracket[0] for bracket in brackets[-1]]).reshape(shape)
+        return first, second
+
     def _race(self, spice, kind, value, offsets, points):
-        """Run one race of data against the closing clock edge; return how well each copy ends, -1 to 1."""
+        """Run one race of data against the closing clock edge; return each copy's score, -1 to 1."""
         data, enable = self.cell.latch["data"], self.cell.latch["enable"]
         step = self.step
         events = {}
+
+        # Close every copy's clock at once, so that the transient has fewer busy spans
+        closing = 0.02 * step + CONSTRAINT_REACH + 3 * max(max(point) for point in points) * RAMP_PER_SLEW
         for prefix, offset, (clock, slew) in zip(self.table_copies(), offsets, points):
-            closing = 0.02 * step + CONSTRAINT_REACH + 3 * max(clock, slew) * RAMP_PER_SLEW
             if kind == "setup":
                 events[prefix] = [(data, closing - offset, slew, value), (enable, closing, clock, 0)]
             else:
@@ -507,25 +682,56 @@ class Session:
         trial = Trial(f"{kind}{value}_{self.runs}", kind, enable, {}, start, events, self.table_copies(),
                       watch=0.02 * step, end=end, loads=(LOADS[0],) * len(LOADS))
         waves = self.transient(spice, trial)
-        return [self._outcome(waves, prefix, kind, value) for prefix in self.table_copies()]
+        return [(self._outcome(waves, prefix, value, kind == "hold"),) for prefix in self.table_copies()]
 
-    def _outcome(self, waves, prefix, kind, value):
+    def _flipflop_race(self, spice, pin, value, offsets, points):
+        """Run one race of the data or the clear against the rising clock edge, each offset being how long
+        the pin's edge comes before the clock's; return each copy's two scores, -1 to 1.
+
+        A race of the data starts at rest from the old value in the open
+        master, and scores the new value for setup and the old one for hold. A
+        race of the clear lets go of the reset with the data at 1, and scores a
+        stored 1 for recovery and a reset that stands, with no glitch, for
+        removal.
+        """
+        data, clock, clear = (self.cell.flipflop[key] for key in ("data", "clock", "clear"))
+        step = self.step
+        events = {}
+
+        # Make every copy's clock edge at once, so that the transient has fewer busy spans
+        edge = 0.02 * step + max([0.0, *offsets]) + 3 * max(max(point) for point in points) * RAMP_PER_SLEW
+        for prefix, offset, (clock_slew, slew) in zip(self.table_copies(), offsets, points):
+            moves = [(pin, edge - offset, slew, value), (clock, edge, clock_slew, 1)]
+            events[prefix] = sorted(moves, key=lambda event: event[1])
+        start = {clear: 0, clock: 0, data: 1 - value} if pin == data else {clear: 1, clock: 0, data: 1}
+        end = max(event[1] for moves in events.values() for event in moves) + 2 * max(
+            max(point) for point in points) * RAMP_PER_SLEW + RACE_SETTLE
+        kind = "setup" if pin == data else "recovery"
+        trial = Trial(f"{kind}{value}_{self.runs}", kind, clock, {}, start, events, self.table_copies(),
+                      watch=0.02 * step, end=end, loads=(LOADS[0],) * len(LOADS))
+        waves = self.transient(spice, trial)
+        if pin == data:
+            return [(self._outcome(waves, prefix, value, False), self._outcome(waves, prefix, 1 - value, False))
+                    for prefix in self.table_copies()]
+        return [(self._outcome(waves, prefix, 1, False), self._outcome(waves, prefix, 0, True))
+                for prefix in self.table_copies()]
+
+    def _outcome(self, waves, prefix, stored, standing):
         """Return how well one copy ends a race, as the sign-off judges it: positive where it works.
 
-        Each output must end within 30% of the stated swing of its level. In a
-        hold race the outputs must stand, and neither may move half the stated
-        swing from where it stood before the race, since an output that rests
-        beyond its stated level would otherwise have that much more room.
+        Each output must end within 30% of the stated swing of the stored
+        value's level. Where the outputs should stand, neither may move half the
+        stated swing from where it stood before the race, since an output that
+        rests beyond its stated level would otherwise have that much more room.
         """
-        output = self.cell.latch["output"]
-        stored = value
+        output = self.cell.storage["output"]
         score = np.inf
         for rail, level in ((output, stored), (f"{output}_N", 1 - stored)):
             low, high = input_levels(self.library, rail, self.corner.vdd)
             volts = waves[f"v({self.node(prefix, rail)})"]
             away = (high - volts) / (high - low) if level else (volts - low) / (high - low)
             score = min(score, FINAL_SHARE - away[-1])
-            if kind == "hold":
+            if standing:
                 moved = (volts[0] - volts) / (high - low) if level else (volts - volts[0]) / (high - low)
                 score = min(score, GLITCH_SHARE - moved.max())
         return float(score)
@@ -558,20 +764,19 @@ class Session:
                     table = tables.setdefault((rail, trial.related, key_side, trial.kind), {})
                     first, last = measure.delay(time, volts, cross, f"{what} {rail}")
                     early, late = measure.slew(time, volts, f"{what} {rail}")
-                    table.setdefault(f"cell_{kind}", np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = \
-                        measure.greatest((first, last), f"{what} {rail} delay")
-                    table.setdefault(f"{kind}_transition", np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = \
-                        measure.greatest((early, late), f"{what} {rail} slew")
+                    keep_greatest(table, f"cell_{kind}", row, column,
+                                  measure.greatest((first, last), f"{what} {rail} delay"))
+                    keep_greatest(table, f"{kind}_transition", row, column,
+                                  measure.greatest((early, late), f"{what} {rail} slew"))
 
                 # Energy beyond leakage, less each switching output's C VDD^2 / 2, shared by the outputs
                 load = LOADS[column]
                 drawn = vdd * measure.charge(time, -wave[f"i(v{prefix}_vdd)"], f"{what} supply")
-                share = (drawn - len(switching) * load * vdd ** 2 / 2) / len(switching)
                 for rail in switching:
+                    share = (drawn - len(switching) * load * vdd ** 2 / 2) / len(switching)
                     rising = wave[f"v({self.node(prefix, rail)})"][-1] > wave[f"v({self.node(prefix, rail)})"][0]
                     energy = energies.setdefault((rail, trial.related, key_side, trial.kind), {})
-                    energy.setdefault("rise" if rising else "fall",
-                                      np.full((len(SLEWS), len(LOADS)), np.nan))[row, column] = share
+                    keep_greatest(energy, "rise" if rising else "fall", row, column, share)
 
                 # Leakage of the state at rest, and each moving pin's charge over its swing
                 if column == 0 and row == 0:
@@ -602,8 +807,10 @@ class Session:
 
     def _switching(self, trial, before, after):
         """Return the output rails that a trial's measured edge turns over."""
-        if trial.kind == "clock":
+        if trial.kind in ("clock", "clear"):
             return self.outputs()
+        if trial.kind == "data":
+            return []
         return [rail for rail in self.outputs() if self.cell.value(rail, before) != self.cell.value(rail, after)]
 
     def _check_tables(self, tables):
@@ -627,10 +834,11 @@ class Session:
                                            f"over another window; raise step_ns")
 
     def _levels(self, waves):
-        """Return the swing, lowest high level and supply current of copy c0 at rest."""
+        """Return the swing, lowest high level and supply current of copy c0 at rest, before and after
+        each edge of the first slew that turns the outputs over."""
         swings, highs, currents = [], [], []
         for trial in self.trials:
-            if trial.kind != "arc" or trial.events["c0"][-1][2] != SLEWS[0]:
+            if trial.kind not in ("arc", "clock", "clear") or trial.events["c0"][-1][2] != SLEWS[0]:
                 continue
             wave = waves[trial.name]
             for output in self.cell.outputs:
@@ -677,6 +885,18 @@ GLITCH_SHARE = 0.5
 CONSTRAINT_REACH = 1e-6
 
 
+def steering(score):
+    """Return a race's score as a share of its room on its side: the final level's FINAL_SHARE where
+    the cell works, and the rest of the swing where it fails."""
+    return score / FINAL_SHARE if score > 0 else score / (1 - FINAL_SHARE)
+
+
+def keep_greatest(found, name, row, column, value):
+    """Enter a value in a table of found, or keep the greater where another trial entered one."""
+    table = found.setdefault(name, np.full((len(SLEWS), len(LOADS)), np.nan))
+    table[row, column] = value if np.isnan(table[row, column]) else max(table[row, column], value)
+
+
 def fixture_copy(text, prefix):
     """Return the fixture with its elements and nodes renamed for one copy; VSS stays shared.
 
@@ -708,7 +928,8 @@ def fixture_operating_point(printed):
     for name, value in re.findall(r"^\s*(\S+) = (\S+)\s*$", printed, re.MULTILINE):
         if name.startswith("n.") or "#" in name:
             continue
-        if not (name.startswith(f"{FIXTURE_PREFIX}_") or re.match(rf"^\w+_{FIXTURE_PREFIX}\.", name)):
+        if not (name in {f"{FIXTURE_PREFIX}_{node}" for node in FIXTURE_NODES}
+                or re.match(rf"^\w+_{FIXTURE_PREFIX}\.", name)):
             continue
         try:
             found[name] = float(value)
@@ -717,6 +938,23 @@ def fixture_operating_point(printed):
     for node in ("vbn", "vbp"):
         if f"{FIXTURE_PREFIX}_{node}" not in found:
             raise SessionError(f"the fixture's operating point gives no {node.upper()}: {printed.strip()[-300:]}")
+    return found
+
+
+def cell_operating_point(printed, cell):
+    """Return {node: volts} of the probe cell's inner nodes and outputs, from ngspice's print all after an op."""
+    outputs = {f"{FIXTURE_PREFIX}_{rail.lower()}" for output in cell.outputs for rail in (output, f"{output}_N")}
+    found = {}
+    for name, value in re.findall(r"^\s*(\S+) = (\S+)\s*$", printed, re.MULTILINE):
+        if "#" in name or not (name.startswith(f"x{FIXTURE_PREFIX}.") or name in outputs):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise SessionError(f"the probe cell's operating point has a garbled value: {name} = {value}") from error
+    missing = sorted(outputs - set(found))
+    if missing:
+        raise SessionError(f"the probe cell's operating point gives no {', '.join(missing)}: {printed.strip()[-300:]}")
     return found
 
 

@@ -54,21 +54,24 @@ def document(rows):
         "characterisation sessions that `make characterise` runs on the netlists of `signoff extract`, "
         "inside the bias fixture of ``signoff/rampart.toml``.",
         "",
-        "Each cell is driven by a BUF, whose own input moves in 0.8 us, and drives one or four BUF "
-        "inputs on each rail of its first output. Rise and fall are the single-ended delays at "
-        "fan-out 4, from 50% of the input's swing to 50% of the output's. The crossing delays run from "
-        "the crossing of the two input rails to the crossing of the two output rails, which is where "
-        "the next stage switches. The rate is the greatest toggle rate, one over the time that a "
-        "rising and a falling output take to settle within 10% of their swing at fan-out 4. The "
-        "swing is the least swing at rest, and the current the greatest supply current at rest. The "
-        "characterisation netlists hold each island's capacitance but not its leakage, so at 125 C the "
-        "swing here is higher than the swing rows of the specification, whose bench adds the leakage "
+        "Each cell is driven by a BUF, whose own input moves in 0.8 us, and drives one or four BUF inputs "
+        "on each rail of its first output. The BUF drives A, or D of DLAT while its clock is high, or CLK "
+        "of DFFR, whose figures run from the clock's rising edge. For FA the path from A to S passes "
+        "through both of its XOR stages, so its figures hold the first stage's delay. Rise and fall are "
+        "the single-ended delays at fan-out 4, from 50% of the input's swing to 50% of the output's. The "
+        "crossing delays run from the crossing of the two input rails to the crossing of the two output "
+        "rails, which is where the next stage switches. The rate is the greatest toggle rate, one over "
+        "the time that a rising and a falling output take to settle within 10% of their swing at fan-out "
+        "4. The swing is the least swing at rest, and the current the greatest supply current at rest. "
+        "The characterisation netlists hold each island's capacitance but not its leakage, so at 125 C "
+        "the swing here is higher than the swing rows of the specification, whose bench adds the leakage "
         "(doc/spec.rst).",
         "",
         "The bulk-drain loads lose conductance as an output nears VDD, so the rising rail is several "
-        "times slower than the falling one. A chain switches where the rails cross, so the "
-        "single-ended rising arcs overstate the delay of a chain. Use the crossing delays to judge a "
-        "chain, and the Liberty tables for static timing, which bound both rails.",
+        "times slower than the falling one. A chain switches where the rails cross, so the single-ended "
+        "rising arcs overstate the delay of a chain. Use the crossing delays to judge a chain, and the "
+        "Liberty tables for static timing, which bound both rails. DFFR's clock rises for both of its "
+        "edges, and the rising rail reaches 50% late, so its single-ended fall can come out below zero.",
         "",
         grid(rows),
         ""])

@@ -16,13 +16,25 @@ such loop is open. Its width is the least width of the loop's active, or of
 all the tap active where there is no loop.
 
 A differential pair is two transistors of one kind whose sources share a net
-other than VDD and VSS, with different gates and different drains. The
-source of an NMOS is the diffusion nearer VSS through NMOS channels, and that
-of a PMOS the one nearer VDD through PMOS channels. Where both diffusions are
-equally near, or neither reaches the supply, either may be the source. The
-spacing is the least distance between the two drain diffusions, edge to edge.
-Nets without a label keep klayout's names, such as $4. The check does not
-measure the pitch of the ring's contacts.
+other than VDD and VSS, with complementary gates and different drains. Two
+labelled nets are complementary when one is the other's name with _N, and
+the drains of a pair are complementary in turn, so that a pair whose gates
+are internal nets without a label (X and X_N of the full adder, M and M_N
+of the flip-flop's master latch) is found from the pair that drives them. On a source net with no
+complementary gates, such as the bias amplifier's input pair on REP and
+VSWREF, any two transistors with different gates and different drains are a
+pair. A reset device beside a clock pair on a latch's tail is therefore no
+half of a pair.
+
+The source of an NMOS is the diffusion nearer VSS through NMOS channels, and
+that of a PMOS the one nearer VDD through PMOS channels. Where both are as
+near, the source is the one farther from the other supply through any
+channel. A latch's reset device joins its tail to an output, so the output
+is as near VSS as the tail's other branches, but it lies next to its load.
+Where that ties too, either may be the source. The spacing is the
+least distance between the two drain diffusions, edge to edge. Nets without
+a label keep klayout's names, such as $4. The check does not measure the
+pitch of the ring's contacts.
 
 The exit status is 1 on a violation and 2 on a GDS that is missing, garbled
 or without a ring.
@@ -271,16 +283,14 @@ def least_width(shapes):
 
 # Pairs
 
-def source_sides(devices, supply):
-    """Return, for each device, the sides of its diffusions that may be its source."""
-
-    # Walk the channels from the supply
+def channel_steps(devices, start):
+    """Return the least count of channels from the start net to each net that they reach."""
     links = {}
     for device in devices:
         first, second = device.nets
         links.setdefault(first, set()).add(second)
         links.setdefault(second, set()).add(first)
-    steps = {supply: 0} if supply in links else {}
+    steps = {start: 0} if start in links else {}
     queue = deque(steps)
     while queue:
         net = queue.popleft()
@@ -288,23 +298,47 @@ def source_sides(devices, supply):
             if other not in steps:
                 steps[other] = steps[net] + 1
                 queue.append(other)
+    return steps
 
-    # Take the nearer side, or both where they are as near
+
+def source_sides(devices, supply, other_steps=None):
+    """Return, for each device, the sides of its diffusions that may be its source.
+
+    other_steps gives each net's distance from the other supply, which
+    settles a tie: the side farther from it is the source.
+    """
+    steps = channel_steps(devices, supply)
+    other_steps = other_steps or {}
     sides = []
     for device in devices:
+
+        # Take the nearer side, then the one farther from the other supply
         near = [steps.get(net, math.inf) for net in device.nets]
-        sides.append([side for side in (0, 1) if near[side] == min(near)])
+        found = [side for side in (0, 1) if near[side] == min(near)]
+        if len(found) == 2:
+            far = [other_steps.get(net, math.inf) for net in device.nets]
+            found = [side for side in (0, 1) if far[side] == max(far)]
+        sides.append(found)
     return sides
 
 
-def find_pairs(devices):
-    """Return every differential pair of the devices, its halves left to right."""
+def complement_name(name):
+    """Return the labelled complement of a labelled net, or None for a net without a label."""
+    if name.startswith("$") or name.startswith("("):
+        return None
+    return name[:-2] if name.upper().endswith("_N") else f"{name}_N"
+
+
+def candidates(devices):
+    """Return (first, second, source, drains, drain sides) of every two devices of one kind that share
+    a source net other than a supply, with different gates and different drains, the first to the left."""
     found = []
     supplies = set(SUPPLIES.values())
     for kind, supply in SUPPLIES.items():
         group = sorted((device for device in devices if device.kind == kind),
                        key=lambda device: device.position)
-        sides = source_sides(group, supply)
+        other_steps = channel_steps(devices, (supplies - {supply}).pop())
+        sides = source_sides(group, supply, other_steps)
         for first in range(len(group)):
             for second in range(first + 1, len(group)):
                 one, other = group[first], group[second]
@@ -319,11 +353,38 @@ def find_pairs(devices):
                     drains = (one.nets[1 - one_side], other.nets[1 - other_side])
                     if drains[0] == drains[1]:
                         continue
-                    found.append(Pair(gates=(one.gate, other.gate), source=source, drains=drains,
-                                      apart=distance(one.diffusions[1 - one_side],
-                                                     other.diffusions[1 - other_side])))
+                    found.append((one, other, source, drains, (1 - one_side, 1 - other_side)))
                     break
     return found
+
+
+def complements(found):
+    """Return the complementary nets, as a set of frozensets: the labelled ones, then the drains of
+    every candidate pair whose gates are complementary, until nothing is added."""
+    nets = {net for one, other, _, drains, _ in found for net in (one.gate, other.gate, *drains)}
+    known = {frozenset((net, complement_name(net))) for net in nets if complement_name(net) in nets}
+    while True:
+        added = {frozenset(drains) for one, other, _, drains, _ in found
+                 if frozenset((one.gate, other.gate)) in known} - known
+        if not added:
+            return known
+        known |= added
+
+
+def find_pairs(devices):
+    """Return every differential pair of the devices, its halves left to right."""
+    found = candidates(devices)
+    known = complements(found)
+
+    # Keep the complementary pairs of each source net, or all where it has none
+    complementary = {source for one, other, source, _, _ in found if frozenset((one.gate, other.gate)) in known}
+    pairs = []
+    for one, other, source, drains, sides in found:
+        if source in complementary and frozenset((one.gate, other.gate)) not in known:
+            continue
+        pairs.append(Pair(gates=(one.gate, other.gate), source=source, drains=drains,
+                          apart=distance(one.diffusions[sides[0]], other.diffusions[sides[1]])))
+    return pairs
 
 
 def distance(first, second):

@@ -1,5 +1,5 @@
 # Upset study
-"""Critical charge of every node of the central cells, the bias block and the kit's flip-flop.
+"""Critical charge of every node of the logic cells, the bias block and the kit's flip-flop.
 
     python -m rampart.hardening.upset [--cells CELL ...] [--corners NAME ...] [--doc FILE | --compare FILE]
                                       [--jobs N] [--out FOLDER]
@@ -7,12 +7,16 @@
 A double-exponential current pulse of each polarity strikes one node at a
 time, on the netlists of `signoff extract` inside the bias fixture, at tt and
 1.20 V, -40 and 125 C. A combinational node is upset at the onset of an
-output crossover, a latch node when its stored value changes (R4). Strikes on
-the bias block's nodes are judged by two latches on its tracks, one holding
-each value (second review, S3). The charge is bracketed on a logarithmic
-grid and then bisected with a fixed number of steps, for every input state
-and both polarities at once, one copy each. A node with no upset up to the
-largest charge of the grid is reported as such, never as zero.
+output crossover, a latch node when its stored value changes (R4), and a
+node of the flip-flop when the value that Q stores changes, with the clock
+held low or high after its rising edge. Strikes on the bias block's nodes
+are judged by two latches on its tracks, one holding each value (second
+review, S3). The charge is bracketed on a logarithmic grid and then
+bisected with a fixed number of steps, for every input state and both
+polarities at once, one copy each. A node with no upset up to the largest
+charge of the grid is reported as such, never as zero. Each run reads its
+netlists again, so a study whose netlists are rebuilt with other text while
+it runs fails rather than mix two layouts in one table.
 
 The pulse has the double-exponential form of G. C. Messenger's 1982 paper on
 charge collection from ion tracks, with time constants of 10 and 100 ps.
@@ -28,6 +32,7 @@ missing or garbled.
 
 import argparse
 import concurrent.futures
+import hashlib
 import math
 import os
 import re
@@ -42,7 +47,7 @@ from rampart import bench
 from rampart.characterise import measure
 from rampart.characterise.session import Corner, Ngspice, fixture_copy, header, spice_init
 from rampart.extract import ExtractError, evaluate, split_words
-from rampart.functions import LATCHES
+from rampart.functions import FLIPFLOPS, LATCHES
 from rampart.hardening import rulecheck
 from rampart.rules import RuleError, corners, table
 
@@ -87,10 +92,14 @@ FAST = Timing(20e-9, 30e-9, 50e-9, 200e-9, 50e-12, 0.1e-9, 2e-9)
 # What the study strikes, at which corners
 CORNERS = ("typ_1p20V_m40C", "typ_1p20V_125C")
 CENTRAL = ("rampart_buf_1", "rampart_and2_1", "rampart_xor2_1", "rampart_dlat_1")
+THREE_STAGES = ("rampart_fa_1", "rampart_dffr_1")
+LOGIC = (*CENTRAL, *THREE_STAGES)
 LATCH = "rampart_dlat_1"
+FLIP_FLOP = "rampart_dffr_1"
 KIT_FLIP_FLOP = "sg13g2_dfrbp_1"
 KIT_NETLIST = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NETLISTS = Path("build/extracted")
+CONFIGURATION = bench.CONFIGURATION
 LAYOUT = Path("build/gds")
 RUNS = Path("build/hardening")
 
@@ -180,15 +189,51 @@ def kit_subcircuit():
     return found[KIT_FLIP_FLOP.lower()]
 
 
-def netlists():
-    """Return the subcircuits of the central cells and the bias block, as `signoff extract` wrote them."""
+def needed(cells):
+    """Return the drawn cells whose netlists a study of the cells reads: the cells, the bias block of
+    every fixture, and the latch that watches the bias block's tracks."""
+    names = [cell for cell in cells if cell != KIT_FLIP_FLOP] + [bench.BIAS_CELL]
+    if bench.BIAS_CELL in cells:
+        names.append(LATCH)
+    return list(dict.fromkeys(names))
+
+
+def unlisted(cells):
+    """Return the drawn cells that a study of the cells needs and the library of the sign-off
+    configuration does not list, so that make builds no netlist of them."""
+    listed = bench.configuration(CONFIGURATION, ("cells",))["cells"]
+    return [name for name in needed(cells) if name not in listed]
+
+
+def netlists(cells=(*LOGIC, bench.BIAS_CELL)):
+    """Return the subcircuits of the cells and of what their study needs, as `signoff extract` wrote them."""
     found = {}
-    for name in (*CENTRAL, bench.BIAS_CELL):
+    for name in needed(cells):
         path = NETLISTS / f"{name}.spice"
         if not path.is_file():
             raise UpsetError(f"no netlist {path}: run make first")
         found.update(bench.read_subcircuits(path.read_text(), path))
     return found
+
+
+def fingerprints(cells):
+    """Return the SHA-256 of each netlist that a study of the cells reads."""
+    found = {}
+    for name in needed(cells):
+        path = NETLISTS / f"{name}.spice"
+        if not path.is_file():
+            raise UpsetError(f"no netlist {path}: run make first")
+        found[str(path)] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
+def changed(before, cells):
+    """Return the netlists whose text differs from their fingerprints, which each worker reads again."""
+    try:
+        after = fingerprints(cells)
+    except UpsetError as error:
+        return [str(error)]
+    return sorted(path for path in before if after.get(path) != before[path])
 
 
 # Runs
@@ -231,7 +276,7 @@ class Run:
     def _copies(self):
         if self.cell == bench.BIAS_CELL:
             states = [("latches holding 0 and 1", None)]
-        elif self.cell == KIT_FLIP_FLOP:
+        elif self.cell == KIT_FLIP_FLOP or self.cell in FLIPFLOPS:
             states = [(f"Q={stored}, CLK={level}", (stored, level)) for stored in (0, 1) for level in (0, 1)]
         else:
             states = [(describe(state), state) for state in bench.cell_states(bench.logic_cell(self.cell))]
@@ -279,7 +324,10 @@ class Run:
                 own.setdefault(port, f"{prefix}_{port.lower()}" if port != self.node or port in
                                self.subcircuits[self.cell].ports else f"{prefix}_struck")
             lines.append(f"x{prefix} {' '.join(own[port] for port in self.ports)} {self.struck}")
-            lines += self.drive(self.cell, copy.state, own)
+            if self.cell in FLIPFLOPS:
+                lines += self.flip_flop_drive(copy.state, own)
+            else:
+                lines += self.drive(self.cell, copy.state, own)
         lines.append(f"istrike_{prefix} 0 {self.strike_node(prefix)} pwl(0 0 1 0)")
         return lines
 
@@ -309,6 +357,24 @@ class Run:
                 lines.append(f"v{nodes[rail]} {nodes[rail]} 0 {pwl(points)}")
         return lines
 
+    def flip_flop_drive(self, state, nodes):
+        """Return the sources of a flip-flop copy's input pairs: it stores a value at the rising clock
+        edge, holds it with the clock low or high, and its data turns over, with the clear low."""
+        pins = FLIPFLOPS[self.cell]
+        stored, level = state
+        sequences = storing(stored, level, self.timing)
+        values = {pins["data"]: sequences["data"], pins["clock"]: sequences["clock"], pins["clear"]: [(0.0, 0)]}
+        lines = []
+        for pin in bench.logic_cell(self.cell).inputs:
+            if pin not in values:
+                raise UpsetError(f"{self.cell}: the input {pin} is none of the flip-flop's data, clock and clear")
+            low, high = bench.input_levels(self.library, pin, self.corner.vdd)
+            for rail, inverted in ((pin, 0), (f"{pin}_N", 1)):
+                points = steps([(time, value ^ inverted) for time, value in values[pin]], low, high,
+                               self.timing.edge)
+                lines.append(f"v{nodes[rail]} {nodes[rail]} 0 {pwl(points)}")
+        return lines
+
     def latch_lines(self, name, stored, nodes):
         """Return a latch on a copy's tracks that stores a value, closes and holds it."""
         latch = bench.logic_cell(LATCH)
@@ -328,8 +394,8 @@ class Run:
                            else f"{prefix}_struck")
         lines = [f"x{prefix} {' '.join(own[port] for port in self.ports)} {self.struck}"]
         timing = self.timing
-        sequences = {"D": [(0.0, stored), (timing.data_turn, 1 - stored)],
-                     "CLK": [(0.0, 0), (timing.store_end / 2, 1), (timing.store_end, level)], "RESET_B": [(0.0, 1)]}
+        stores = storing(stored, level, timing)
+        sequences = {"D": stores["data"], "CLK": stores["clock"], "RESET_B": [(0.0, 1)]}
         for pin, values in sequences.items():
             lines.append(f"v{own[pin]} {own[pin]} 0 {pwl(steps(values, 0.0, self.corner.vdd, timing.edge))}")
         return lines + [f"istrike_{prefix} 0 {self.strike_node(prefix)} pwl(0 0 1 0)"]
@@ -337,23 +403,28 @@ class Run:
     # Judgement
 
     def watched(self, copy):
-        """Return the rail pairs whose order tells an upset of a copy, and whether the copy holds a value."""
+        """Return the rail pairs whose order tells an upset of a copy, whether the copy holds a value,
+        and the value that each pair holds before the strike, or None for a combinational copy."""
         prefix = copy.prefix
         if self.cell == bench.BIAS_CELL:
-            return [(f"{prefix}_hold{stored}_q", f"{prefix}_hold{stored}_q_n") for stored in (0, 1)], True
+            return [(f"{prefix}_hold{stored}_q", f"{prefix}_hold{stored}_q_n") for stored in (0, 1)], True, [0, 1]
         if self.cell == KIT_FLIP_FLOP:
-            return [(f"{prefix}_q", f"{prefix}_q_n")], True
+            return [(f"{prefix}_q", f"{prefix}_q_n")], True, [copy.state[0]]
         pairs = bench.logic_cell(self.cell)
-        holds = self.cell in LATCHES and copy.state.stored is not None
-        return [(f"{prefix}_{pin.lower()}", f"{prefix}_{pin.lower()}_n") for pin in pairs.outputs], holds
+        rails = [(f"{prefix}_{pin.lower()}", f"{prefix}_{pin.lower()}_n") for pin in pairs.outputs]
+        if self.cell in FLIPFLOPS:
+            return rails, True, [copy.state[0]]
+        if self.cell in LATCHES and copy.state.stored is not None:
+            return rails, True, [copy.state.stored] * len(rails)
+        return rails, False, None
 
     def probes(self):
         return [f"v({node})" for copy in self.copies for pair in self.watched(copy)[0] for node in pair]
 
     def upsets(self, waves):
         """Return, for each copy, whether the strike upset it."""
-        return [upset(waves, pairs, holds, self.timing.strike_at, f"{self.cell} {self.node} {copy.prefix}")
-                for copy in self.copies for pairs, holds in [self.watched(copy)]]
+        return [upset(waves, pairs, holds, self.timing.strike_at, f"{self.cell} {self.node} {copy.prefix}", stored)
+                for copy in self.copies for pairs, holds, stored in [self.watched(copy)]]
 
     def strike(self, spice, folder, charges, name, rise=TIME_RISE, fall=TIME_FALL):
         """Strike every copy with its charge in one transient; return which copies are upset."""
@@ -375,19 +446,32 @@ def describe(state):
     return text + (f", holding {state.stored}" if state.stored is not None else "")
 
 
-def upset(waves, pairs, holds, strike_at, what):
+def storing(stored, level, timing):
+    """Return the data and clock of a flip-flop, as (time, 0 or 1), that store a value at the clock's
+    rising edge and hold it with the clock at the given level, while the data turns over."""
+    return {"data": [(0.0, stored), (timing.data_turn, 1 - stored)],
+            "clock": [(0.0, 0), (timing.store_end / 2, 1), (timing.store_end, level)]}
+
+
+def upset(waves, pairs, holds, strike_at, what, stored=None):
     """Return whether a strike upset a copy: any crossover of a combinational output pair after the
-    strike, or, for a copy that holds a value, a stored value that ends changed."""
+    strike, or, for a copy that holds a value, a stored value that ends changed.
+
+    stored gives the value, 0 or 1, that each pair must hold before the
+    strike, so that a copy that failed to store its value fails the run.
+    """
     time = waves["time"]
     before, after = time < strike_at, time >= strike_at
     if not before.any() or not after.any():
         raise UpsetError(f"{what}: the run holds no samples before or after the strike")
     found = False
-    for first, second in pairs:
+    for number, (first, second) in enumerate(pairs):
         difference = waves[f"v({first})"] - waves[f"v({second})"]
         sign = np.sign(difference[before][-1])
         if sign == 0:
             raise UpsetError(f"{what}: {first} and {second} stand level before the strike")
+        if stored is not None and sign != (1 if stored[number] else -1):
+            raise UpsetError(f"{what}: {first} and {second} do not hold {stored[number]} before the strike")
         if holds:
             found |= bool(np.sign(difference[-1]) != sign)
         else:
@@ -440,7 +524,7 @@ def study(task):
     library = bench.configuration()
     entry = next(entry for entry in corners() if entry["name"] == corner_name)
     corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-    subcircuits = {value.name: value for value in [*netlists().values(), kit_subcircuit()]}
+    subcircuits = {value.name: value for value in [*netlists([cell]).values(), kit_subcircuit()]}
     run = Run(cell, node, corner, library, subcircuits)
     folder = Path(out) / f"{cell}.{re.sub(r'[^0-9A-Za-z]', '_', node)}.{corner.name}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -461,15 +545,6 @@ def study(task):
 
 # Pair spacing from the layout
 
-def signatures(devices):
-    """Return, for each diffusion net, the set of (kind, gate) of the transistors that touch it."""
-    found = {}
-    for kind, gate, nets in devices:
-        for net in nets:
-            found.setdefault(net, set()).add((kind, gate))
-    return found
-
-
 def extracted_devices(subcircuit):
     """Return (kind, gate, (drain, source)) of every transistor of an extracted subcircuit."""
     devices = []
@@ -484,29 +559,63 @@ def extracted_devices(subcircuit):
     return devices
 
 
+def signatures(devices, name):
+    """Return, for each net, the sorted list of what its transistors show of it.
+
+    A transistor whose diffusion is on the net shows its kind, its gate and
+    its other diffusion; one whose gate is on the net shows its kind and its
+    two diffusions. name(net) gives a net's name, or "?" where it is not known.
+    """
+    found = {}
+    for kind, gate, nets in devices:
+        for side, net in enumerate(nets):
+            found.setdefault(net, []).append((kind, "diffusion", name(gate), name(nets[1 - side])))
+        found.setdefault(gate, []).append((kind, "gate", *sorted(name(net) for net in nets)))
+    return {net: sorted(entries) for net, entries in found.items()}
+
+
 def drawn_names(drawn_devices, subcircuit):
     """Return the extracted node of each net that the rule check found in the GDS.
 
-    A labelled net keeps its name. A net without a label is matched to the
-    one extracted node that touches the same kinds of transistors with the
-    same labelled gates; one that matches none or several is left out.
+    A labelled net keeps its name. The nets without a label are matched in
+    rounds: a net takes the one extracted node that its transistors show alike,
+    each by its kind, its gate and its other diffusion as far as they are
+    named, and each round's matches name more transistors for the next. X and
+    X_N of the full adder, for example, look alike until the nodes between
+    the tree's levels are named. A net that matches no node, or several, is
+    left out, and so is a net that is only a gate.
     """
-    labels = {device.gate.upper() for device in drawn_devices if not device.gate.startswith("$")}
-    labels |= {net.upper() for device in drawn_devices for net in device.nets if not net.startswith("$")}
+    drawn = [(device.kind, device.gate, tuple(device.nets)) for device in drawn_devices]
+    extracted = extracted_devices(subcircuit)
+    nodes = {net for _, gate, nets in extracted for net in (gate, *nets)}
+    labels = {net.upper() for _, gate, nets in drawn for net in (gate, *nets) if not net.startswith("$")}
 
-    def gate(name):
-        return name.upper() if name.upper() in labels else "?"
-
-    drawn = signatures([(device.kind, gate(device.gate), device.nets) for device in drawn_devices])
-    extracted = signatures([(kind, gate(name), nets) for kind, name, nets in extracted_devices(subcircuit)])
+    # Labelled nets first
     names = {}
-    for net, signature in drawn.items():
-        if not net.startswith("$"):
-            names[net] = next((node for node in extracted if node.upper() == net.upper()), None)
-            continue
-        matches = [node for node, other in extracted.items() if other == signature and node.upper() not in labels]
-        names[net] = matches[0] if len(matches) == 1 else None
-    return {net: node for net, node in names.items() if node}
+    for net in {net for _, gate, nets in drawn for net in (gate, *nets) if not net.startswith("$")}:
+        found = [node for node in nodes if node.upper() == net.upper()]
+        if len(found) == 1:
+            names[net] = found[0]
+
+    # Match the others by their transistors, round by round
+    while True:
+        known = set(names.values())
+        drawn_found = signatures(drawn, lambda net: names.get(net, "?"))
+        extracted_found = signatures(extracted, lambda node: node if node in known else "?")
+        open_nets = {net: tuple(entries) for net, entries in drawn_found.items()
+                     if net.startswith("$") and net not in names}
+        open_nodes = {node: tuple(entries) for node, entries in extracted_found.items()
+                      if node not in known and node.upper() not in labels}
+        added = {}
+        for net, entries in open_nets.items():
+            matches = [node for node, other in open_nodes.items() if other == entries]
+            twins = [other for other, found in open_nets.items() if found == entries]
+            if len(matches) == 1 and len(twins) == 1:
+                added[net] = matches[0]
+        if not added:
+            diffusions = {net for _, _, nets in drawn for net in nets}
+            return {net: node for net, node in names.items() if net in diffusions}
+        names.update(added)
 
 
 def pair_spacings(cell, subcircuit, folder=LAYOUT):
@@ -565,6 +674,8 @@ def run_all(tasks, jobs):
 TITLE = "Hardening"
 COLUMNS = ("Cell", "Node", "C (fF)", "Pair (um)", "-40 C (fC)", "Least at -40 C", "125 C (fC)", "Least at 125 C")
 KIT_COLUMNS = ("Node", "-40 C (fC)", "Least at -40 C", "125 C (fC)", "Least at 125 C")
+FLIP_FLOP_COLUMNS = ("Flip-flop", "Nodes", "Upset at -40 C", "Least at -40 C (fC)", "Node at -40 C",
+                     "Upset at 125 C", "Least at 125 C (fC)", "Node at 125 C")
 TOLERANCE = 0.03
 
 
@@ -603,6 +714,29 @@ def node_rows(cells, results, subcircuits, spacings, kit=False):
                 else:
                     row += [charge_text(charge, cell, node), label or "no copy"]
             rows.append(row)
+    return rows
+
+
+def flip_flop_rows(cells, results, subcircuits):
+    """Return one row per flip-flop: its struck nodes and, at each corner, how many a charge of the grid
+    upset and the least critical charge with its node."""
+    rows = []
+    for cell in cells:
+        nodes = struck_nodes(cell, subcircuits[cell])
+        row = [cell, str(len(nodes))]
+        for corner in CORNERS:
+            found = {node: least(results[(cell, node, corner)])[0] for node in nodes
+                     if (cell, node, corner) in results}
+            if len(found) < len(nodes):
+                row += ["not run"] * 3
+                continue
+            upset_nodes = {node: charge for node, charge in found.items() if charge is not None}
+            if not upset_nodes:
+                row += ["0", none_text(cell, nodes[0]), "none"]
+                continue
+            charge, node = min((charge, node) for node, charge in upset_nodes.items())
+            row += [str(len(upset_nodes)), f"{charge * 1e15:.3g}", node]
+        rows.append(row)
     return rows
 
 
@@ -657,20 +791,20 @@ def corner_name(corner):
 
 def document(results, subcircuits, spacings, cells, corner_names):
     """Return the text of doc/hardening.rst."""
-    logic = [cell for cell in cells if cell in (*CENTRAL, bench.BIAS_CELL)]
+    logic = [cell for cell in cells if cell in (*LOGIC, bench.BIAS_CELL)]
     kit = [cell for cell in cells if cell == KIT_FLIP_FLOP]
+    flip_flops = [cell for cell in cells if cell in FLIPFLOPS or cell == KIT_FLIP_FLOP]
     lines = [
         ".. Generated by python -m rampart.hardening.upset (make hardening). Do not edit.",
         "",
         "=" * len(TITLE), TITLE, "=" * len(TITLE),
         "",
-        "This document gives the critical charge of every node of the central cells and of the bias block,",
+        "This document gives the critical charge of every node of the logic cells and of the bias block,",
         "the least charge of a current pulse on the node that upsets the cell. Beside them stands the kit's",
-        "``sg13g2_dfrbp_1``, the CMOS flip-flop that a design would use instead.",
+        f"``{KIT_FLIP_FLOP}``, the CMOS flip-flop that a design would use instead of ``{FLIP_FLOP}``.",
         "",
-        "Every figure comes from one run of ``make hardening`` on the netlists that ``signoff extract`` "
-        "wrote from",
-        "the layout of this commit, at tt and 1.20 V, for "
+        "Every figure comes from one run of ``python -m rampart.hardening.upset``, which ``make hardening``",
+        "runs, on the netlists that ``signoff extract`` wrote from the layout of this commit, at tt and 1.20 V, for "
         + list_text([f"``{cell}``" for cell in cells]) + " at " + list_text(corner_names) + ".",
         "CI runs the study again on ``rampart_buf_1`` at ``typ_1p20V_125C`` and compares each charge with",
         f"this table within {TOLERANCE:.0%}.",
@@ -678,7 +812,7 @@ def document(results, subcircuits, spacings, cells, corner_names):
         "Summary",
         "=======",
         "",
-        " ".join([weakest_text(results, [cell for cell in cells if cell in CENTRAL], "the cells"),
+        " ".join([weakest_text(results, [cell for cell in cells if cell in LOGIC], "the cells"),
                   weakest_text(results, [bench.BIAS_CELL], "the bias block") if bench.BIAS_CELL in cells else "",
                   weakest_text(results, [KIT_FLIP_FLOP], f"the kit's ``{KIT_FLIP_FLOP}``")
                   if KIT_FLIP_FLOP in cells else ""]).replace("  ", " ").strip(),
@@ -703,7 +837,11 @@ def document(results, subcircuits, spacings, cells, corner_names):
         "",
         "A combinational cell is upset at the onset of a crossover of an output pair after the strike. A",
         "latch that holds a value is upset when the value it stores at the end differs. Each copy of a cell",
-        "holds one input state, or one stored value with the clock low, and takes one polarity. The grid",
+        "holds one input state, or one stored value with the clock low, and takes one polarity. A copy of",
+        f"``{FLIP_FLOP}`` stores 0 or 1 at a rising clock edge and holds it with the clock low, where its",
+        "slave latch holds, or high, where its master holds, while its data turns over and its reset stays low.",
+        "It is upset when the value that Q stores at the end differs. A copy that holds a value must hold",
+        "the value of its label before the strike, or the study fails. The grid",
         "brackets the onset of each copy, and the bisection moves the least charge that upsets it down",
         "towards the greatest that does not. A node that no charge of the grid upset reads \"none to\" the",
         "grid's end. The row's bias nodes VBP and VBN and the output mirror's gate ma must hold 50 fC, so their",
@@ -726,6 +864,20 @@ def document(results, subcircuits, spacings, cells, corner_names):
     ]
     if bench.BIAS_CELL in cells:
         lines += ["Bias block", "==========", "", *bias_text(results), ""]
+    if flip_flops:
+        lines += [
+            "Flip-flops",
+            "==========",
+            "",
+            f"The table sets ``{FLIP_FLOP}`` beside the kit's ``{KIT_FLIP_FLOP}``. For each flip-flop and",
+            "temperature it gives how many of the struck nodes a charge of the grid upset, and the least",
+            "critical charge with its node. The copies of both store 0 or 1 and hold it with the clock low or",
+            "high, so the figures compare like for like, except that the kit's netlist holds no wiring",
+            "capacitance.",
+            "",
+            *simple_table(FLIP_FLOP_COLUMNS, flip_flop_rows(flip_flops, results, subcircuits)),
+            "",
+        ]
     if kit:
         lines += [
             "Kit flip-flop",
@@ -791,10 +943,10 @@ def compare(results, committed):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m rampart.hardening.upset",
-                                     description="Find the critical charge of every node of the central "
+                                     description="Find the critical charge of every node of the logic "
                                                  "cells, the bias block and the kit's flip-flop.")
-    parser.add_argument("--cells", nargs="+", default=[*CENTRAL, bench.BIAS_CELL, KIT_FLIP_FLOP],
-                        help="cells to strike (default: all)")
+    parser.add_argument("--cells", nargs="+",
+                        help="cells to strike (default: those of the library, the bias block and the kit's flip-flop)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS,
                         help="corners (default: both)")
     parser.add_argument("--doc", default="doc/hardening.rst", help="document to write (default %(default)s)")
@@ -804,15 +956,24 @@ def main(arguments=None):
                         help="parallel runs (default: the usable cores)")
     parser.add_argument("--out", default=str(RUNS), help="run folder (default %(default)s)")
     options = parser.parse_args(arguments)
-    known = (*CENTRAL, bench.BIAS_CELL, KIT_FLIP_FLOP)
+    if options.cells is None:
+        options.cells = [cell for cell in LOGIC if not unlisted([cell])] + [bench.BIAS_CELL, KIT_FLIP_FLOP]
+    known = (*LOGIC, bench.BIAS_CELL, KIT_FLIP_FLOP)
     unknown = [cell for cell in options.cells if cell not in known]
     if unknown:
         print(f"upset: error: not a cell of the study: {', '.join(unknown)}", file=sys.stderr)
         return 2
     try:
 
+        # Take only cells that make builds
+        missing = unlisted(options.cells)
+        if missing:
+            raise UpsetError(f"{', '.join(missing)} not in the library of {CONFIGURATION}, so make builds no "
+                             f"netlist of {'it' if len(missing) == 1 else 'them'}")
+
         # Read the netlists, the layout and the document first
-        subcircuits = {value.name: value for value in [*netlists().values(), kit_subcircuit()]}
+        before = fingerprints(options.cells)
+        subcircuits = {value.name: value for value in [*netlists(options.cells).values(), kit_subcircuit()]}
         committed = read_table(Path(options.compare).read_text()) if options.compare else None
         spacings = {cell: pair_spacings(cell, subcircuits[cell]) if cell != KIT_FLIP_FLOP else {}
                     for cell in options.cells}
@@ -823,6 +984,11 @@ def main(arguments=None):
         report(f"{len(tasks)} nodes and corners on {options.jobs} workers")
         results = {(cell, node, corner): copies for cell, node, corner, copies, _, _ in
                    run_all(tasks, options.jobs)}
+
+        # Fail a study whose netlists were rebuilt while it ran, since each run reads them again
+        rebuilt = changed(before, options.cells)
+        if rebuilt:
+            raise UpsetError(f"the netlists changed while the study ran: {', '.join(rebuilt)}; run it again")
     except (UpsetError, bench.BenchError, OSError) as error:
         print(f"upset: error: {error}", file=sys.stderr)
         return 2

@@ -1,15 +1,21 @@
 # Layout writer
-"""Writes build/gds/CELL.gds for each cell named, or for every generator."""
+"""Writes build/gds/CELL.gds for each cell named, or for every generator.
+
+    python -m rampart.layout --list [CONFIGURATION]
+
+lists the cells that have a generator, or those of a sign-off configuration's library.
+"""
 
 import sys
+import tomllib
 from pathlib import Path
 
 from rampart.layout.cells import GENERATORS
 
 
 def main(arguments):
-    if arguments == ["--list"]:
-        print(" ".join(sorted(GENERATORS)))
+    if arguments[:1] == ["--list"]:
+        print(" ".join(listed(arguments[1:])))
         return 0
     output = Path("build/gds")
     output.mkdir(parents=True, exist_ok=True)
@@ -26,6 +32,15 @@ def main(arguments):
         temporary.replace(path)
         print(f"layout: wrote {path}")
     return 0
+
+
+def listed(configurations):
+    """Return the cells that have a generator, or, given a sign-off configuration, those of its library."""
+    if not configurations:
+        return sorted(GENERATORS)
+    with open(configurations[0], "rb") as file:
+        cells = tomllib.load(file)["library"]["cells"]
+    return sorted(name for name in GENERATORS if name in cells)
 
 
 if __name__ == "__main__":

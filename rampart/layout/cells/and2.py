@@ -5,7 +5,8 @@ The A pair stands on the upper row's third and fourth output tracks, Y_N's
 island on the left and Y's on the right. N joins the A pair's sources and
 XM3's drain on the high lane. Y runs from XM2's drain up into its island and
 down to XM4's drain along the low lane. OR2 is the same tree with every rail
-exchanged, so draw() takes the names of the rails.
+exchanged, so draw() takes the names of the rails, and DFFR's gate stage
+is the same tree again.
 """
 
 from rampart.layout.draw import Canvas
@@ -21,10 +22,8 @@ SITES = 21
 RAILS = {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "Y": "Y", "Y_N": "Y_N"}
 
 
-def draw(name, rails):
-    """Draw the tree of the named cell, whose rails in AND2's places are given by rails."""
-    canvas = Canvas(name)
-    devices = read_devices(name)
+def draw(canvas, devices, rails):
+    """Draw the tree on a canvas, from the frame up, with the transistors and the rails in AND2's places."""
     cell, ring_inner, _, _ = draw_row_frame(canvas, SITES)
 
     # Loads, AND2's Y_N on the left
@@ -56,4 +55,4 @@ def draw(name, rails):
 
 
 def build():
-    return draw(NAME, RAILS)
+    return draw(Canvas(NAME), read_devices(NAME), RAILS)

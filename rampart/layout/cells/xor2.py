@@ -20,9 +20,21 @@ NAME = "rampart_xor2_1"
 SITES = 21
 
 
-def build():
-    canvas = Canvas(NAME)
-    devices = read_devices(NAME)
+# Rails of the tree by their place in XOR2
+RAILS = {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "Y": "Y", "Y_N": "Y_N"}
+
+# Upper devices by their gate's rail, in the order of their pins
+GATES = {"XM1": "A", "XM3": "A", "XM4": "A_N", "XM2": "A_N"}
+
+
+def draw(canvas, devices, rails, gates=None):
+    """Draw the tree on a canvas, from the frame up.
+
+    devices are the transistors in XOR2's places and rails the nets in
+    XOR2's places. gates names each upper device's gate rail where it is not
+    XOR2's, as in FA's carry, whose four upper gates are four rails.
+    """
+    gates = gates or {device: rails[rail] for device, rail in GATES.items()}
     cell, ring_inner, _, _ = draw_row_frame(canvas, SITES)
 
     # Loads, Y on the left
@@ -39,7 +51,7 @@ def build():
     # Lower pair and tail
     drain_x = bottom_drain(canvas.rules, first, devices["XM1"])
     tree = draw_tree(canvas, ring_inner, devices["XM5"], devices["XM6"], devices["XM7"], drain_x,
-                     fourth, ("B", "B_N"))
+                     fourth, (rails["B"], rails["B_N"]))
 
     # N1 down to XM5's drain and along the low lane
     join(canvas, xm1.right, tree.bottom.left)
@@ -49,14 +61,19 @@ def build():
     tie(canvas, tree.high, [xm3.left, xm4.right, tree.top.left])
 
     # Outputs up to the rings, Y_N from XM3 across the lane
-    y_pin = draw_output(canvas, "Y", xm1.left, load_true.island, first)
+    y_pin = draw_output(canvas, rails["Y"], xm1.left, load_true.island, first)
     join(canvas, xm4.left, load_true.island.ring_outer)
     join(canvas, xm2.right, load_inverse.island.ring_outer)
     cross(canvas, [xm3.right, xm2.right])
-    inverse_pin = draw_pin(canvas, "Y_N", second, OUTPUT_PIN_BOTTOM, xm3.right)
+    inverse_pin = draw_pin(canvas, rails["Y_N"], second, OUTPUT_PIN_BOTTOM, xm3.right)
 
     # Inputs
     columns = [xm1.left, xm3.right, xm4.left, xm2.right, y_pin, inverse_pin]
-    input_pin(canvas, "A", [xm1, xm3], columns)
-    input_pin(canvas, "A_N", [xm4, xm2], columns)
+    upper = {"XM1": xm1, "XM3": xm3, "XM4": xm4, "XM2": xm2}
+    for rail in dict.fromkeys(gates[device] for device in upper):
+        input_pin(canvas, rail, [upper[device] for device in upper if gates[device] == rail], columns)
     return canvas
+
+
+def build():
+    return draw(Canvas(NAME), read_devices(NAME), RAILS)

@@ -41,11 +41,15 @@ The sign-off's routed check compares each cell in that GDS with the cell as draw
 
 ## Static timing
 
-The Liberty files describe each pair by its true rail and give the complement its own arcs. The latch's two groups name both rails of its enable and its data, `CLK & !CLK_N` and `D & !D_N`, which equal CLK and D for the legal, complementary inputs. OpenSTA then builds latch arcs from D, D_N, CLK and CLK_N, keeps the negative sense from D to Q_N and from D_N to Q, and runs no combinational path through the latch. It reports DLAT as a negative level-sensitive latch on CLK_N, so define your clock on the nets of both rails. Each output's max_capacitance keeps its transition within the library's greatest slew at its corner. `tests/test_sta.py` reads the committed Liberty in OpenSTA and checks these arcs.
+The Liberty files describe each pair by its true rail and give the complement its own arcs. The latch's two groups name both rails of its enable and its data, `CLK & !CLK_N` and `D & !D_N`, which equal CLK and D for the legal, complementary inputs. OpenSTA then builds latch arcs from D, D_N, CLK and CLK_N, keeps the negative sense from D to Q_N and from D_N to Q, and runs no combinational path through the latch. It reports DLAT as a negative level-sensitive latch on CLK_N, so define your clock on the nets of both rails. DFFR's two flip-flop groups name both rails of its data, clock and reset in the same way, `D & !D_N`, `CLK & !CLK_N` and `RST & !RST_N`, the second group driving Q_N with a preset. OpenSTA then builds clock arcs from CLK and CLK_N to Q, clear arcs from RST and RST_N, setup and hold of D and D_N, and recovery and removal of RST and RST_N, all against the rising edge of CLK, and no path through the flip-flop. Each output's max_capacitance keeps its transition within the library's greatest slew at its corner. `tests/test_sta.py` reads the committed Liberty in OpenSTA with a small netlist of DLAT and DFFR and checks these arcs. FA's carry output is not free of hazards (design review D5), so do not time a clock or a reset from CO.
 
 ## Hardening
 
-`make rulecheck` checks the guard rings and the pair spacing of every drawn cell on its GDS. `make hardening` runs the upset study. It strikes every node of BUF, AND2, XOR2, DLAT, the bias block and the kit's `sg13g2_dfrbp_1` with charge pulses of both polarities at -40 and 125 C, and writes `doc/hardening.rst`. It runs one ngspice per worker, as many workers as there are cores. After a change to a cell or to the bias block, run it and commit the new table, since `make hardening-check` reruns `rampart_buf_1` at 125 C and compares it with the committed one.
+`make rulecheck` checks the guard rings and the pair spacing of every drawn cell on its GDS. `make hardening` runs the upset study. It strikes every node of BUF, AND2, XOR2, DLAT and, once the library lists them, FA and DFFR, of the bias block and of the kit's `sg13g2_dfrbp_1` with charge pulses of both polarities at -40 and 125 C, and writes `doc/hardening.rst`. The committed table also holds FA and DFFR, from a run with `--cells` while their netlists were built. It runs one ngspice per worker, as many workers as there are cores. After a change to a cell or to the bias block, run it and commit the new table, since `make hardening-check` reruns `rampart_buf_1` at 125 C and compares it with the committed one.
+
+## Reset
+
+`make reset` runs the reset bench of `python -m rampart.bench reset` on the extracted DFFR at ss, 1.08 V, 125 C inside the bias fixture. It clocks Q to 1 and pulses RST once with CLK held high and once with CLK held low. It prints whether Q fell in both, the least difference between Q and Q_N over the second half of each pulse, and whether the first rising edge of CLK after each pulse took D cleanly, and it fails unless Q fell, the difference is at least 270 mV and both edges are clean. DFFR and FA are drawn but not in the library of `signoff/rampart.toml` yet (`signoff/pending`), so `make` extracts neither of them. The reset bench, the upset study of the two cells and the tests that need their netlists or views run once a configuration lists them, and until then the tests stand as listed misses that are not run.
 
 ## Mismatch
 
