@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from support import CASES, ROOT, run
+from support import CASES, ROOT, built, run
 
 from rampart.bench import configuration
 from rampart.characterise import liberty, verilog
@@ -95,6 +95,7 @@ def test_flipflop_trials_store_before_the_measured_edge():
     assert phases == [0] * 4 + [1] * 4
 
 
+@built("rampart_dffr_1")
 def test_flipflop_deck_holds_a_stored_0():
     run = session("rampart_dffr_1")
     low, high = TYPICAL.vdd - 0.3, TYPICAL.vdd
