@@ -1,0 +1,205 @@
+# Latch capture bench
+"""Checks the capture bench's parts on made-up inputs, and OpenSTA's reading of the committed setup tables.
+
+The bench itself runs in the sign-off, at every corner, as the rows
+dlat_setup_margin and dlat_setup_excess.
+"""
+
+import re
+
+import pytest
+from support import ROOT
+
+from rampart import capture
+from rampart.bench import BenchError
+from rampart.characterise.session import LOADS
+from rampart.functions import LATCHES
+
+LATCH = LATCHES["rampart_dlat_1"]
+LIBRARY = ROOT / "lib" / "rampart_typ_1p20V_27C.lib"
+
+
+# OpenSTA's report
+
+def report_text(values, extra=""):
+    """Return a made-up report_edges output: values[(point, clock rail, data rail)] = [(edge text, ns)]."""
+    lines = []
+    for (number, clock_rail, data_rail), edges in values.items():
+        lines += [f"point {number} {clock_rail} {data_rail}", f"{clock_rail} -> {data_rail} hold",
+                  "  v -> ^ -376.53:-376.53"]
+        for group in edges:
+            lines.append(f"{clock_rail} -> {data_rail} setup")
+            lines += [f"  {edge} {value:.2f}:{value:.2f}" for edge, value in group]
+    return "\n".join(lines) + extra + "\n"
+
+
+def every_point(setup=700.0):
+    """Return report values in which each rail pair of each point gives one setup group."""
+    closing = {"CLK": "v", "CLK_N": "^"}
+    values = {}
+    for number in range(len(capture.POINTS)):
+        for clock_rail in ("CLK", "CLK_N"):
+            for data_rail in ("D", "D_N"):
+                edge = closing[clock_rail]
+                values[number, clock_rail, data_rail] = [[(f"{edge} -> ^", setup), (f"{edge} -> v", setup)]]
+    return values
+
+
+def test_setups_by_data_edge():
+    values = every_point()
+    values[2, "CLK", "D"] = [[("v -> ^", 710.0), ("v -> v", 720.0)]]
+    found = capture.read_setups(report_text(values), LATCH)
+    print(f"point 2, D rising: {found[2, 1]}")
+    print(f"point 2, D falling: {found[2, 0]}")
+    assert 710e-9 in [round(value, 15) for value in found[2, 1]]
+    assert 720e-9 in [round(value, 15) for value in found[2, 0]]
+
+
+def test_a_rising_complement_is_a_falling_data_edge():
+    values = every_point()
+    values[1, "CLK_N", "D_N"] = [[("^ -> ^", 650.0), ("^ -> v", 800.0)]]
+    found = capture.read_setups(report_text(values), LATCH)
+    print(f"point 1: D rising {found[1, 1]}, D falling {found[1, 0]}")
+    assert min(found[1, 1]) == pytest.approx(700e-9)
+    assert min(found[1, 0]) == pytest.approx(650e-9)
+
+
+@pytest.mark.parametrize("first, second", [(900.0, 1300.0), (1300.0, 900.0)])
+def test_least_of_two_loaded_groups_in_either_order(first, second):
+    """Two setup groups of one rail pair, against Q and against Q_N, each unequal, in both orders."""
+    values = every_point(1500.0)
+    values[0, "CLK", "D"] = [[("v -> ^", first), ("v -> v", 1500.0)], [("v -> ^", second), ("v -> v", 1500.0)]]
+    found = capture.read_setups(report_text(values), LATCH)
+    least = capture.least_of(found[0, 1])
+    print(f"groups {first} and {second} ns: least {least * 1e9:.1f} ns")
+    assert least == pytest.approx(900e-9)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("  v -> ^ 700.00:700.00", "  v -> ^ 7o0.00:700.00", 1), "cannot read"),
+    (lambda text: re.sub(r"(point 3 CLK D\n)(.*\n)*?(?=point)", r"\1", text, count=1), "no setup of D against CLK"),
+    (lambda text: text.replace("CLK -> D setup\n  v -> ^", "CLK -> D setup\n  ^ -> ^", 1), "opens the latch"),
+    (lambda text: "", "printed no setup edges"),
+    (lambda text: text.replace("point 0 CLK D", "point 0 CLK Q", 1), "no setup of the latch"),
+])
+def test_a_garbled_report_fails(change, says):
+    text = change(report_text(every_point()))
+    print(f"reading a report changed to fail with {says!r}")
+    with pytest.raises(BenchError, match=says):
+        capture.read_setups(text, LATCH)
+
+
+# Races and search
+
+def fake_race(boundaries, calls):
+    """Return a race in which each copy captures at and above its own boundary."""
+    def race(offsets):
+        calls.append(list(offsets))
+        return [offset >= boundary for offset, boundary in zip(offsets, boundaries)]
+    return race
+
+
+def test_a_promise_just_above_the_boundary_holds():
+    boundaries = [650e-9, 900e-9, 950e-9, 1200e-9]
+    promised = [boundary + 1e-9 for boundary in boundaries]
+    calls = []
+    brackets, first = capture.search(fake_race(boundaries, calls), promised)
+    margin, excess = capture.margins(promised, brackets)
+    print(f"{len(calls)} races, brackets {brackets}, margin {margin * 1e9:.2f} ns, excess {excess * 100:.2f}%")
+    assert all(first) and len(calls) == 1 + capture.ROUNDS
+    assert 0 <= margin <= 1e-9
+    assert all(fails < boundary <= works for (fails, works), boundary in zip(brackets, boundaries))
+    assert 0 < excess < 0.05
+
+
+def test_a_promise_just_below_the_boundary_fails():
+    boundaries = [650e-9, 900e-9, 950e-9, 1200e-9]
+    promised = list(boundaries)
+    promised[2] = boundaries[2] - 1e-9
+    brackets, first = capture.search(fake_race(boundaries, []), promised)
+    margin, _ = capture.margins(promised, brackets)
+    print(f"captured at the promise: {first}, margin {margin * 1e9:.2f} ns")
+    assert first == [True, True, False, True]
+    assert margin < 0
+
+
+def test_a_short_table_shows_by_how_much():
+    """A promise of a third of the boundary, as the light-load tables gave at max_capacitance."""
+    boundaries = [2000e-9] * 4
+    promised = [660e-9, 900e-9, 910e-9, 1240e-9]
+    brackets, first = capture.search(fake_race(boundaries, []), promised)
+    margin, excess = capture.margins(promised, brackets)
+    print(f"brackets {brackets}, margin {margin * 1e9:.1f} ns, excess {excess * 100:.1f}%")
+    assert not any(first)
+    resolution = (2 * 1320e-9 - 1320e-9) / 2 ** (capture.ROUNDS - 2)
+    assert -(2000e-9 + resolution - 660e-9) <= margin <= -(2000e-9 - 660e-9)
+    assert excess < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_and_greatest_excess_in_either_order(order):
+    promised = [1000e-9, 1000e-9][::order]
+    brackets = [(900e-9, 950e-9), (600e-9, 700e-9)][::order]
+    margin, excess = capture.margins(promised, brackets)
+    print(f"order {order}: margin {margin * 1e9:.1f} ns, excess {excess * 100:.1f}%")
+    assert margin == pytest.approx(50e-9)
+    assert excess == pytest.approx(0.4)
+
+
+def test_no_bracket_fails():
+    with pytest.raises(BenchError, match="no bracket"):
+        capture.search(lambda offsets: [False] * len(offsets), [700e-9] * 4)
+    with pytest.raises(BenchError, match="not positive"):
+        capture.search(lambda offsets: [True] * len(offsets), [700e-9, -1e-9])
+
+
+@pytest.mark.parametrize("promised, says", [([0.0, 1e-6], "not positive"), ([1e-6], "do not match")])
+def test_garbled_margins_fail(promised, says):
+    with pytest.raises(BenchError, match=says):
+        capture.margins(promised, [(0.5e-6, 0.6e-6)] * 2)
+
+
+@pytest.mark.parametrize("share, value, expected", [(0.29, 1, True), (0.31, 1, False), (0.29, 0, True),
+                                                    (0.31, 0, False)])
+def test_captured_within_thirty_percent(share, value, expected):
+    low, high = 0.92, 1.18
+    swing = high - low
+    true = high - share * swing if value else low + share * swing
+    complement = low if value else high
+    print(f"value {value}, Q {share * 100:.0f}% of the swing away from its level")
+    assert capture.captured(true, complement, value, low, high) is expected
+    assert capture.captured(complement, true, 1 - value, low, high) is expected
+
+
+# Committed Liberty
+
+def test_loads_of_the_outputs():
+    loads = capture.output_loads(LIBRARY.read_text(), "rampart_dlat_1", ("Q", "Q_N"))
+    print(f"max_capacitance: {loads}")
+    assert set(loads) == {"Q", "Q_N"} and all(0 < load <= LOADS[-1] * 1.0001 for load in loads.values())
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda head, cell: head + re.sub(r"max_capacitance : [\d.]+;", "", cell, count=1),
+     "no readable max_capacitance"),
+    (lambda head, cell: head.replace("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);") + cell,
+     "not 1 ff"),
+    (lambda head, cell: head + cell.replace("cell (rampart_dlat_1)", "cell (rampart_other_1)"), "no single cell"),
+    (lambda head, cell: (head + cell)[:3000], "cannot read"),
+])
+def test_garbled_loads_fail(change, says):
+    text = LIBRARY.read_text()
+    start = text.index("cell (rampart_dlat_1)")
+    text = change(text[:start], text[start:])
+    print(f"reading a Liberty text changed to fail with {says!r}")
+    with pytest.raises(BenchError, match=says):
+        capture.output_loads(text, "rampart_dlat_1", ("Q", "Q_N"))
+
+
+def test_a_corner_with_no_library_fails(tmp_path):
+    settings = tmp_path / "rampart.toml"
+    settings.write_text('[[corner]]\nname = "typ_1p20V_27C"\nlib = ["nowhere/rampart_typ_1p20V_27C.lib"]\n')
+    with pytest.raises(BenchError, match="missing"):
+        capture.corner_library("typ_1p20V_27C", settings)
+    with pytest.raises(BenchError, match="no single Liberty file"):
+        capture.corner_library("slow_1p08V_m40C", settings)
