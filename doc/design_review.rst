@@ -342,3 +342,23 @@ Review of the full adder and the flip-flop with reset
      - ``make reset``
 
 The reviewer also ran, with no problem found, all eight input states of FA at the six corners (swing 288.9 to 299.2 mV, high level no lower than VDD - 12.0 mV, stack at least 3.63 UT), FA's delays at ss, 125 C (CI to CO 488 ns, A to CO 1400 ns, B to CO 1463 ns), reset while CLK and D toggled at ss, 125 C, and removal from 1 us after the edge to the edge. It did not run the extracted cells, the kit's mismatch models, the hold time of D, delays with a fan-out, the ff, sf and fs corners, the supply-current rows, the bias block loaded with these cells, or recovery and setup away from ss, 125 C.
+
+Found in use
+------------
+
+This finding came from reading the views in OpenSTA, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - DLAT's setup, characterised with 1 fF on Q, fell 1.35 to 1.41 us short at 64 fF
+     - serious
+     - setup tables indexed by each output's load
+     - rows ``dlat_setup_margin`` and ``dlat_setup_excess``

@@ -8,9 +8,11 @@ The sign-off runs this bench at each corner on the netlists of
 $SIGNOFF_NETLIST. For every latch in the netlist, OpenSTA reads the
 corner's committed Liberty file and gives the setup of each data rail
 against each clock rail, at the four slew pairs of the tables, with Q and
-Q_N each loaded by its own max_capacitance. The least of these is the
-setup that the library promises. Four copies of the latch, one for each
-slew pair and each on its own bias fixture, carry the same loads and race
+Q_N each loaded by its own max_capacitance. OpenSTA holds a rail pair to
+the greatest of its setup groups, one for each output whose load a table
+names, and the least over the rail pairs is the setup that the library
+promises. Four copies of the latch, one for each slew pair and each on its
+own bias fixture, carry the same loads and race
 a data edge against the closing clock edge. Straight ramps move both rails
 of a pair together, so that every rail crosses its 50% at the same time.
 A race first puts the data edge at the promised setup, then finds the
@@ -88,11 +90,14 @@ def corner_library(corner, path=CONFIGURATION):
 
 
 def output_loads(text, cell, outputs):
-    """Return {output rail: max_capacitance in F} of a cell in a Liberty text in fF."""
+    """Return {output rail: max_capacitance in F} of a cell in a Liberty text in fF and ns, the units in
+    which OpenSTA's report is read."""
     try:
         library = read_groups(text)
     except VerilogError as error:
         raise BenchError(f"cannot read the Liberty file: {error}") from error
+    if library[2].get("time_unit") != "1ns":
+        raise BenchError(f"the Liberty file's time_unit is {library[2].get('time_unit')!r}, not 1ns")
     if library[2].get("capacitive_load_unit") != [["1", "ff"]]:
         raise BenchError(f"the Liberty file's capacitive_load_unit is {library[2].get('capacitive_load_unit')}, "
                          f"not 1 ff")
@@ -152,11 +157,13 @@ def sta_script(cell, latch, library, loads):
 
 
 def read_setups(output, latch):
-    """Return {(point number, data value): [setup in s]} from OpenSTA's report_edges of every point.
+    """Return {(point number, data value): {(clock rail, data rail): [setup of each group in s]}} from
+    OpenSTA's report_edges of every point.
 
     A data value of 1 is a rising D, which is a falling D_N. Every setup
     edge must start at the closing edge of its clock rail: the fall of the
-    enable or the rise of its complement.
+    enable or the rise of its complement. A rail pair has one setup group
+    for each output that its table's load names.
     """
     data, enable = latch["data"], latch["enable"]
     closing = {enable: "v", f"{enable}_N": "^"}
@@ -182,8 +189,8 @@ def read_setups(output, latch):
                     raise BenchError(f"OpenSTA's setup of {data_rail} is against the {match.group(1)} edge of "
                                      f"{clock_rail}, which opens the latch")
                 value = int((match.group(2) == "^") ^ data_rail.endswith("_N"))
-                found.setdefault((number, value), []).extend(
-                    float(word) * 1e-9 for word in match.group(3, 4))
+                found.setdefault((number, value), {}).setdefault((clock_rail, data_rail), []).append(
+                    max(float(word) for word in match.group(3, 4)) * 1e-9)
                 setups += 1
         if setups == 0:
             raise BenchError(f"OpenSTA gives no setup of {data_rail} against {clock_rail} at point {number}")
@@ -194,9 +201,15 @@ def read_setups(output, latch):
 
 
 def promised_setups(cell, latch, library, loads, folder):
-    """Run OpenSTA; return {data value: [least setup at each point]} in seconds."""
+    """Run OpenSTA; return {data value: [setup at each point]} in seconds.
+
+    OpenSTA holds the data to every setup group of a rail pair, so the pair
+    promises the greatest of them. Each rail pair must hold on its own
+    where the rails are apart, so the point promises the least of its pairs.
+    """
     netlist, script = sta_script(cell, latch, library, loads)
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "capture.v").write_text(netlist)
     (folder / "capture.tcl").write_text(script)
     report(f"running OpenSTA on {folder / 'capture.tcl'} with {library}")
@@ -209,13 +222,14 @@ def promised_setups(cell, latch, library, loads, folder):
     if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.MULTILINE):
         raise BenchError(f"OpenSTA failed or warned; see {folder / 'capture.sta.log'}")
     setups = read_setups(result.stdout, latch)
-    return {value: [least_of(setups[number, value]) for number in range(len(POINTS))] for value in (1, 0)}
+    return {value: [promise(setups[number, value]) for number in range(len(POINTS))] for value in (1, 0)}
 
 
-def least_of(values):
-    if not values:
-        raise BenchError("no setup to take the least of")
-    return min(values)
+def promise(pairs):
+    """Return the least over rail pairs of the greatest setup of each pair's groups."""
+    if not pairs or not all(pairs.values()):
+        raise BenchError("no setup to take a promise from")
+    return min(max(groups) for groups in pairs.values())
 
 
 # Races

@@ -6,13 +6,16 @@ dlat_setup_margin and dlat_setup_excess.
 """
 
 import re
+from pathlib import Path
 
+import numpy as np
 import pytest
 from support import ROOT
 
 from rampart import capture
 from rampart.bench import BenchError
-from rampart.characterise.session import LOADS
+from rampart.characterise.session import CONSTRAINT_SLEWS, LOADS
+from rampart.characterise.verilog import children, read_groups
 from rampart.functions import LATCHES
 
 LATCH = LATCHES["rampart_dlat_1"]
@@ -51,8 +54,8 @@ def test_setups_by_data_edge():
     found = capture.read_setups(report_text(values), LATCH)
     print(f"point 2, D rising: {found[2, 1]}")
     print(f"point 2, D falling: {found[2, 0]}")
-    assert 710e-9 in [round(value, 15) for value in found[2, 1]]
-    assert 720e-9 in [round(value, 15) for value in found[2, 0]]
+    assert found[2, 1]["CLK", "D"] == [pytest.approx(710e-9)]
+    assert found[2, 0]["CLK", "D"] == [pytest.approx(720e-9)]
 
 
 def test_a_rising_complement_is_a_falling_data_edge():
@@ -60,19 +63,29 @@ def test_a_rising_complement_is_a_falling_data_edge():
     values[1, "CLK_N", "D_N"] = [[("^ -> ^", 650.0), ("^ -> v", 800.0)]]
     found = capture.read_setups(report_text(values), LATCH)
     print(f"point 1: D rising {found[1, 1]}, D falling {found[1, 0]}")
-    assert min(found[1, 1]) == pytest.approx(700e-9)
-    assert min(found[1, 0]) == pytest.approx(650e-9)
+    assert found[1, 1]["CLK_N", "D_N"] == [pytest.approx(800e-9)]
+    assert found[1, 0]["CLK_N", "D_N"] == [pytest.approx(650e-9)]
+    assert capture.promise(found[1, 0]) == pytest.approx(650e-9)
 
 
 @pytest.mark.parametrize("first, second", [(900.0, 1300.0), (1300.0, 900.0)])
-def test_least_of_two_loaded_groups_in_either_order(first, second):
-    """Two setup groups of one rail pair, against Q and against Q_N, each unequal, in both orders."""
+def test_greatest_of_two_loaded_groups_in_either_order(first, second):
+    """Two setup groups of one rail pair, against Q and against Q_N, each unequal, in both orders: OpenSTA
+    holds the data to both, so the pair promises the greater."""
     values = every_point(1500.0)
     values[0, "CLK", "D"] = [[("v -> ^", first), ("v -> v", 1500.0)], [("v -> ^", second), ("v -> v", 1500.0)]]
     found = capture.read_setups(report_text(values), LATCH)
-    least = capture.least_of(found[0, 1])
-    print(f"groups {first} and {second} ns: least {least * 1e9:.1f} ns")
-    assert least == pytest.approx(900e-9)
+    print(f"groups {first} and {second} ns: {found[0, 1]}")
+    assert capture.promise(found[0, 1]) == pytest.approx(1300e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_of_the_rail_pairs_in_either_order(order):
+    pairs = dict(zip([("CLK", "D"), ("CLK_N", "D_N")][::order], ([700e-9, 720e-9], [690e-9, 900e-9])))
+    print(f"pairs {pairs}: promise {capture.promise(pairs) * 1e9:.1f} ns")
+    assert capture.promise(pairs) == pytest.approx(720e-9)
+    with pytest.raises(BenchError, match="no setup"):
+        capture.promise({("CLK", "D"): []})
 
 
 @pytest.mark.parametrize("change, says", [
@@ -185,6 +198,7 @@ def test_loads_of_the_outputs():
     (lambda head, cell: head.replace("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);") + cell,
      "not 1 ff"),
     (lambda head, cell: head + cell.replace("cell (rampart_dlat_1)", "cell (rampart_other_1)"), "no single cell"),
+    (lambda head, cell: head.replace('time_unit : "1ns";', 'time_unit : "1ps";') + cell, "not 1ns"),
     (lambda head, cell: (head + cell)[:3000], "cannot read"),
 ])
 def test_garbled_loads_fail(change, says):
@@ -203,3 +217,45 @@ def test_a_corner_with_no_library_fails(tmp_path):
         capture.corner_library("typ_1p20V_27C", settings)
     with pytest.raises(BenchError, match="no single Liberty file"):
         capture.corner_library("slow_1p08V_m40C", settings)
+
+
+# OpenSTA on the committed tables
+
+def table_entries(path, pin, related, output, kind):
+    """Return the rise_constraint of a setup group of the committed Liberty, as an array in seconds."""
+    library = read_groups(Path(path).read_text())
+    cell = next(group for group in children(library, "cell") if group[1] == "rampart_dlat_1")
+    group = next(child for child in children(cell, "pin") if child[1] == pin)
+    for timing in children(group, "timing"):
+        attributes = timing[2]
+        if (attributes.get("related_pin"), attributes.get("timing_type"),
+                attributes.get("related_output_pin")) == (related, kind, output):
+            table = children(timing, "rise_constraint")[0]
+            return np.array([[float(word) for word in row.split(",")] for row in table[2]["values"][0]]) * 1e-9
+    raise AssertionError(f"no {kind} group of {pin} against {related} with {output}")
+
+
+@pytest.mark.parametrize("loads, column", [((LOADS[1], LOADS[1]), 1), ((LOADS[1], LOADS[2]), 2),
+                                           ((LOADS[2], LOADS[1]), 2), ((LOADS[3], LOADS[3]), 3)])
+def test_opensta_applies_the_greater_load(tmp_path, loads, column):
+    """OpenSTA's setup of D rising at the first slews, with unequal loads in both orders, is the
+    committed table's entry at the greater load."""
+    promised = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, dict(zip(("Q", "Q_N"), loads)), tmp_path)
+    entries = table_entries(LIBRARY, "D", "CLK", "Q", "setup_falling")
+    expected = entries.reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS), len(LOADS))[0, 0, column]
+    print(f"loads {[load * 1e15 for load in loads]} fF: OpenSTA {promised[1][0] * 1e9:.2f} ns, "
+          f"table at {LOADS[column] * 1e15:g} fF {expected * 1e9:.2f} ns")
+    assert promised[1][0] == pytest.approx(expected, abs=0.01e-9)
+
+
+def test_opensta_setup_grows_with_the_load(tmp_path):
+    """From one BUF input to max_capacitance, OpenSTA's least setup at each point grows with the load."""
+    loads = capture.output_loads(LIBRARY.read_text(), "rampart_dlat_1", ("Q", "Q_N"))
+    steps = np.linspace(2.68e-15, min(loads.values()), 5)
+    found = []
+    for number, load in enumerate(steps):
+        promised = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, {"Q": load, "Q_N": load},
+                                           tmp_path / f"load{number}")
+        found.append(promised[1] + promised[0])
+        print(f"{load * 1e15:.1f} fF: {', '.join(f'{value * 1e9:.0f}' for value in found[-1])} ns")
+    assert (np.diff(np.array(found), axis=0) > 0).all()

@@ -10,7 +10,9 @@ edge that the clear gives each output. Delays are taken at 50% of each
 output's swing and slews between 20% and 80% of it. Internal energy is what
 the supplies give beyond leakage, less C VDD^2 / 2 for each switching
 output, as a timer adds that back, so it is negative for a cell whose supply
-current does not move.
+current does not move. A latch's setup tables have a third index, the load
+on the output named by related_output_pin, and stand once for Q and once
+for Q_N, so that OpenSTA applies the greater of the two loads.
 """
 
 from pathlib import Path
@@ -204,7 +206,9 @@ def constraint_groups(cell, rail, measured):
     A latch's enable closes as it falls, which is its complement's rise, and a
     flip-flop's clock stores as it rises, which is its complement's fall. A
     rail's rise is the true pin's rise, or its fall for the complement. The
-    tables are keyed by the true pin's edge.
+    tables are keyed by the true pin's edge. A table of 2 by 2 by the loads
+    is written once for each output rail, with that rail as its
+    related_output_pin.
     """
     found = measured.get("constraints", {})
     inverted = rail.endswith("_N")
@@ -215,23 +219,42 @@ def constraint_groups(cell, rail, measured):
     else:
         clock = cell.flipflop["clock"]
         clocks = ((clock, "rising"), (f"{clock}_N", "falling"))
+    plain, loaded = (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)), (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS),
+                                                                      len(LOADS))
     lines = []
     for related, edge in clocks:
         for kind, edges in constrained(cell, pin).items():
-            lines += ["      timing () {", f'        related_pin : "{related}";',
-                      f"        timing_type : {kind}_{edge};"]
+
+            # Check each table, 2 by 2, or 2 by 2 by the loads
+            tables = {}
             for name, value in (("rise_constraint", 1), ("fall_constraint", 0)):
                 key = (kind, value ^ inverted)
                 if key[1] not in edges:
                     continue
                 if key not in found:
                     raise LibertyError(f"{cell.name}: no {kind} of {pin} {'rising' if key[1] else 'falling'}")
-                values = np.asarray(found[key], float)
-                if values.shape != (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)) or not np.isfinite(values).all():
+                tables[name] = np.asarray(found[key], float)
+                if tables[name].shape not in (plain, loaded) or not np.isfinite(tables[name]).all():
                     raise LibertyError(f"{cell.name}: the {kind} table of {pin} "
                                        f"{'rising' if key[1] else 'falling'} is garbled")
-                lines.append(table_text(name, "constraint_template", values / TIME, "        "))
-            lines.append("      }")
+            shapes = {values.shape for values in tables.values()}
+            if len(shapes) != 1:
+                raise LibertyError(f"{cell.name}: the {kind} tables of {pin} differ in shape")
+
+            # Write a loaded table once against each output rail, whose load OpenSTA then looks up
+            outputs = [rail for output in cell.outputs for rail in (output, f"{output}_N")]
+            for output in (outputs if shapes == {loaded} else [None]):
+                lines += ["      timing () {", f'        related_pin : "{related}";']
+                if output:
+                    lines.append(f'        related_output_pin : "{output}";')
+                lines.append(f"        timing_type : {kind}_{edge};")
+                for name, values in tables.items():
+                    if values.ndim == 3:
+                        lines.append(table_text(name, "loaded_constraint_template",
+                                                values.reshape(-1, len(LOADS)) / TIME, "        "))
+                    else:
+                        lines.append(table_text(name, "constraint_template", values / TIME, "        "))
+                lines.append("      }")
     return lines
 
 
@@ -368,6 +391,10 @@ def library_text(corner, cells, plain, netlists):
              f'    index_2 ("{loads}");', "  }",
              "  lu_table_template (constraint_template) {", "    variable_1 : related_pin_transition;",
              "    variable_2 : constrained_pin_transition;", f'    index_1 ("{constraint}");',
-             f'    index_2 ("{constraint}");', "  }"]
+             f'    index_2 ("{constraint}");', "  }",
+             "  lu_table_template (loaded_constraint_template) {", "    variable_1 : related_pin_transition;",
+             "    variable_2 : constrained_pin_transition;",
+             "    variable_3 : related_out_total_output_net_capacitance;", f'    index_1 ("{constraint}");',
+             f'    index_2 ("{constraint}");', f'    index_3 ("{loads}");', "  }"]
     lines += cells + plain + ["}"]
     return "\n".join(lines) + "\n"

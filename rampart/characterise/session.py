@@ -45,8 +45,11 @@ LOADS = (1e-15, 4e-15, 16e-15, 64e-15)
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
 
 # Steps of each setup and hold search, after the two ends of its bracket, and the time that a
-# race is given after its last edge to decide what the latch holds
+# race is given after its last edge to decide what the latch holds. A latch's setup takes more
+# steps, since its table is searched at every load and a race mostly ends plainly on one side,
+# which leaves a halving: nine steps end within 50 ns where the slews are slowest.
 SEARCH_STEPS = 6
+SETUP_STEPS = 9
 RACE_SETTLE = 20e-6
 
 # How far a flip-flop's searches reach either way beyond half the two ramps, in its slowest delay
@@ -584,22 +587,38 @@ class Session:
         has the setup and hold of its data and the recovery and removal of its
         clear against the rising edge. Each search moves one edge against the
         clock's over a fixed number of steps, for the four points of a table at
-        once, one per copy, all with the light load. A flip-flop's searches
-        reach as far as a few of its slowest delays from tables, so that they
-        end as finely at every corner.
+        once, one per copy. A flip-flop's searches reach as far as a few of its
+        slowest delays from tables, so that they end as finely at every corner.
+
+        A latch stores on its outputs, so the new value is kept only if Q and
+        Q_N have crossed when the clock closes, which takes longer the more
+        they drive. Its setup is searched at every load of the delay tables,
+        on both outputs at once, as a table of 2 by 2 by the loads, and its
+        hold with the least load, where a late data edge moves the outputs
+        most. Each setup search is centred on the data's delay to the outputs
+        at its load, and takes more steps. A flip-flop's data and clear meet the clock in
+        its master, whose load is inside the cell, so every copy of its races
+        carries the least load.
         """
         points = [(clock, slew) for clock in CONSTRAINT_SLEWS for slew in CONSTRAINT_SLEWS]
         reach = [CONSTRAINT_REACH + (clock + slew) * RAMP_PER_SLEW for clock, slew in points]
         found = {}
         if self.cell.latch:
+            data = self.cell.latch["data"]
+            delays = self._data_delays(tables)
             for kind in ("setup", "hold"):
                 for value in (1, 0):
 
                     # Store the new value for setup and keep the old one for hold
                     edge = value if kind == "setup" else 1 - value
-                    found[(kind, edge)], _ = self._search(
-                        lambda offsets: self._race(spice, kind, value, offsets, points), reach,
-                        f"{kind} of {self.cell.latch['data']}={value}", points)
+                    layers = []
+                    for column, load in enumerate(LOADS if kind == "setup" else LOADS[:1]):
+                        centre, steps = (delays[column], SETUP_STEPS) if kind == "setup" else (0.0, SEARCH_STEPS)
+                        table, _ = self._search(
+                            lambda offsets: self._race(spice, kind, value, offsets, points, load), reach,
+                            f"{kind} of {data}={value} with {load * 1e15:g} fF", points, centre=centre, steps=steps)
+                        layers.append(table)
+                    found[(kind, edge)] = np.stack(layers, axis=-1) if kind == "setup" else layers[0]
             return found
 
         # Judge setup and hold on the data's race, and recovery and removal on the clear's
@@ -614,7 +633,7 @@ class Session:
             found[(kinds[0], edge)], found[(kinds[1], edge)] = first, -second
         return found
 
-    def _search(self, race, reach, what, points, both=False):
+    def _search(self, race, reach, what, points, both=False, centre=0.0, steps=SEARCH_STEPS):
         """Return the least offset at which the first score of a race is positive, as a 2 by 2 table, and
         with both, the greatest offset at which the second is.
 
@@ -626,9 +645,9 @@ class Session:
         since a band where neither works, as a glitch of a removal, parts them.
         A race mostly ends plainly on one side, so the secant takes each score
         as a share of its room on its own side, and its guess between two plain
-        ends is a halving.
+        ends is a halving. The brackets reach either way from the centre.
         """
-        low, high = [-distance for distance in reach], list(reach)
+        low, high = [centre - distance for distance in reach], [centre + distance for distance in reach]
         ends = {"low": race(low), "high": race(high)}
         for number, (fails, works) in enumerate(zip(ends["low"], ends["high"])):
             if fails[0] >= 0 or works[0] <= 0 or both and (fails[1] <= 0 or works[1] >= 0):
@@ -640,7 +659,7 @@ class Session:
         limits = range(2 if both else 1)
         brackets = [[[low[number], high[number], steering(ends["low"][number][limit]),
                       steering(ends["high"][number][limit])] for number in range(len(points))] for limit in limits]
-        for _ in range(SEARCH_STEPS):
+        for _ in range(steps):
             trial = []
             for number in range(len(points)):
                 start, end, score_start, score_end = max((brackets[limit][number] for limit in limits),
@@ -662,14 +681,25 @@ class Session:
         second = np.array([bracket[0] for bracket in brackets[-1]]).reshape(shape)
         return first, second
 
-    def _race(self, spice, kind, value, offsets, points):
-        """Run one race of data against the closing clock edge; return each copy's score, -1 to 1."""
+    def _data_delays(self, tables):
+        """Return a latch's greatest delay from its data to an output at the first slew, at each load."""
+        data = self.cell.latch["data"]
+        found = [values[0] for key, table in tables.items() if key[1] == data and key[3] == "arc"
+                 for name, values in table.items() if name.startswith("cell_")]
+        if not found:
+            raise SessionError(f"{self.cell.name}: no delay from {data} to an output to centre the setup searches")
+        return np.max(found, axis=0)
+
+    def _race(self, spice, kind, value, offsets, points, load=LOADS[0]):
+        """Run one race of data against the closing clock edge, with a load on each output; return each
+        copy's score, -1 to 1."""
         data, enable = self.cell.latch["data"], self.cell.latch["enable"]
         step = self.step
         events = {}
 
-        # Close every copy's clock at once, so that the transient has fewer busy spans
-        closing = 0.02 * step + CONSTRAINT_REACH + 3 * max(max(point) for point in points) * RAMP_PER_SLEW
+        # Close every copy's clock at once, so that the transient has fewer busy spans, after every data edge
+        ramps = 3 * max(max(point) for point in points) * RAMP_PER_SLEW
+        closing = 0.02 * step + max(CONSTRAINT_REACH, *offsets) + ramps
         for prefix, offset, (clock, slew) in zip(self.table_copies(), offsets, points):
             if kind == "setup":
                 events[prefix] = [(data, closing - offset, slew, value), (enable, closing, clock, 0)]
@@ -680,7 +710,7 @@ class Session:
         end = max(event[1] for moves in events.values() for event in moves) + 2 * max(
             max(point) for point in points) * RAMP_PER_SLEW + RACE_SETTLE
         trial = Trial(f"{kind}{value}_{self.runs}", kind, enable, {}, start, events, self.table_copies(),
-                      watch=0.02 * step, end=end, loads=(LOADS[0],) * len(LOADS))
+                      watch=0.02 * step, end=end, loads=(load,) * len(LOADS))
         waves = self.transient(spice, trial)
         return [(self._outcome(waves, prefix, value, kind == "hold"),) for prefix in self.table_copies()]
 
