@@ -360,5 +360,5 @@ This finding came from reading the views in OpenSTA, not from a review.
    * - U1
      - DLAT's setup, characterised with 1 fF on Q, fell 1.35 to 1.41 us short at 64 fF
      - serious
-     - setup tables indexed by each output's load
+     - setup tables indexed by each output's load, checked halfway between loads
      - rows ``dlat_setup_margin`` and ``dlat_setup_excess``

@@ -16,14 +16,19 @@ own bias fixture, carry the same loads and race
 a data edge against the closing clock edge. Straight ramps move both rails
 of a pair together, so that every rail crosses its 50% at the same time.
 A race first puts the data edge at the promised setup, then finds the
-capture boundary by bisection with a fixed number of races.
+capture boundary by bisection with a fixed number of races. OpenSTA reads
+a setup between two loads of the tables on a straight line, so the bench
+also races the latch, loaded on both outputs, at each load halfway
+between two of the tables' loads below max_capacitance, and searches on
+only where a copy does not capture at its promise.
 
 The figures are the promised setup less the capture boundary, the least
-over slew pairs and data edges (negative where the table is short), and
-the greatest share of a promised setup by which the boundary lies short of
-it, which the sign-off bounds by 30% for its own light load. A copy
-captures when both outputs end within the sign-off's 30% of the swing of
-their new levels.
+over loads, slew pairs and data edges (negative where the table is short,
+and 0 where every copy captures at its promise), and the greatest share of
+a promised setup at max_capacitance by which the boundary lies short of it,
+which the sign-off bounds by 30% for its own light load. A copy captures
+when both outputs end within the sign-off's 30% of the swing of their new
+levels.
 """
 
 import argparse
@@ -33,8 +38,6 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 from rampart.bench import (CONFIGURATION, BenchError, alone_context, configuration, context, figure,
                            input_levels, logic_cells, netlist_cells, report)
@@ -48,7 +51,7 @@ from rampart.functions import LATCHES
 FINAL_SHARE = 0.3
 
 # Races after the first at the promised setup: each widens a bracket that lacks an end, or halves it
-ROUNDS = 6
+ROUNDS = 4
 
 # Each race that widens a bracket moves this factor further from the promised setup
 WIDEN = 2.0
@@ -323,20 +326,23 @@ def captured(true, complement, value, low, high):
     return bool(away_true <= FINAL_SHARE and away_complement <= FINAL_SHARE)
 
 
-def search(race, promised, rounds=ROUNDS):
+def search(race, promised, rounds=ROUNDS, early=False):
     """Return each copy's bracket of the capture boundary (fails, works) and whether it captured at its promise.
 
     race(offsets) gives whether each copy captures. The first race puts each
     copy at its promised setup, which must be positive. Each further race
     widens the bracket of a copy that lacks an end, by the factor WIDEN each
     time, or halves its bracket. A copy with no bracket after the rounds
-    fails the bench.
+    fails the bench. With early, a first race in which every copy captures
+    ends the search, and each bracket's failing end is None.
     """
     if not promised or any(offset <= 0 for offset in promised):
         raise BenchError(f"a promised setup is not positive: {promised}")
     first = race(list(promised))
     works = [offset if ok else None for offset, ok in zip(promised, first)]
     fails = [None if ok else offset for offset, ok in zip(promised, first)]
+    if early and all(first):
+        return list(zip(fails, works)), list(first)
     for _ in range(rounds):
         offsets = []
         for number in range(len(promised)):
@@ -358,22 +364,49 @@ def search(race, promised, rounds=ROUNDS):
     return list(zip(fails, works)), list(first)
 
 
-def margins(promised, brackets):
-    """Return the least promise less boundary, and the greatest share of a promise by which the boundary
-    lies short of it, over the copies.
+def least_margin(promised, brackets):
+    """Return the least promise less boundary over the copies. The boundary is taken at the bracket's
+    upper end, where the copy captured, so that a promise that did not capture has a negative margin."""
+    if not promised or len(promised) != len(brackets):
+        raise BenchError("the promised setups and the brackets do not match")
+    return min(offset - works for offset, (_, works) in zip(promised, brackets))
 
-    The margin takes the boundary at its bracket's upper end, where the copy
-    captured, so that a promise that did not capture has a negative margin.
-    The share takes it at the lower end, where the copy failed, so that
-    neither figure is kinder than the bracket allows.
-    """
+
+def greatest_excess(promised, brackets):
+    """Return the greatest share of a promise by which the boundary lies short of it, over the copies.
+    The boundary is taken at the bracket's lower end, where the copy failed, so that the share is no
+    kinder than the bracket allows."""
     if not promised or len(promised) != len(brackets):
         raise BenchError("the promised setups and the brackets do not match")
     if any(offset <= 0 for offset in promised):
         raise BenchError(f"a promised setup is not positive: {promised}")
-    least_margin = min(offset - works for offset, (_, works) in zip(promised, brackets))
-    excess = max((offset - fails) / offset for offset, (fails, _) in zip(promised, brackets))
-    return least_margin, excess
+    if any(fails is None for fails, _ in brackets):
+        raise BenchError("a bracket has no failing end")
+    return max((offset - fails) / offset for offset, (fails, _) in zip(promised, brackets))
+
+
+def middle_loads(text, limit):
+    """Return the loads halfway between the entries of the setup tables' load index, below a limit.
+
+    OpenSTA reads a setup between two loads of the index on a straight
+    line, which is furthest from the boundary near their middle. A Liberty
+    text with no loaded_constraint_template has no such loads.
+    """
+    try:
+        library = read_groups(text)
+    except VerilogError as error:
+        raise BenchError(f"cannot read the Liberty file: {error}") from error
+    templates = [group for group in children(library, "lu_table_template")
+                 if group[1] == "loaded_constraint_template"]
+    if not templates:
+        return []
+    try:
+        loads = [float(word) * 1e-15 for word in templates[0][2]["index_3"][0][0].split(",")]
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchError("the loaded_constraint_template has no readable index_3") from error
+    if len(loads) < 2 or any(second <= first for first, second in zip(loads, loads[1:])):
+        raise BenchError(f"the loaded_constraint_template's index_3 does not rise: {loads}")
+    return [(first + second) / 2 for first, second in zip(loads, loads[1:]) if (first + second) / 2 < limit]
 
 
 # Bench
@@ -396,30 +429,36 @@ def capture(run_context, library=None, subcircuits=None, settings=CONFIGURATION)
         loads = output_loads(liberty.read_text(), cell.name, (output, f"{output}_N"))
         shown = ", ".join(f"{rail} {load * 1e15:g} fF" for rail, load in loads.items())
         report(f"{cell.name} at {run_context.corner}: loads of {shown}")
-        folder = run_context.folder / cell.name
-        folder.mkdir(parents=True, exist_ok=True)
-        promised = promised_setups(cell.name, latch, liberty, loads, folder)
-        least_margin, greatest_excess = np.inf, -np.inf
-        for value in (1, 0):
-            race = Race(cell, latch, library, run_context, loads, value, step)
-            (folder / f"race{value}.sp").write_text(race.deck())
-            spice_init(folder)
-            spice = Ngspice(folder / f"race{value}.sp", folder)
-            try:
-                spice.run(["set wr_singlescale", "set wr_vecnames"])
-                brackets, first = search(lambda offsets: race.run(spice, offsets), promised[value])
-            finally:
-                spice.close()
-            for point, offset, (fails, works), ok in zip(POINTS, promised[value], brackets, first):
-                report(f"{cell.name} data {'rising' if value else 'falling'}, slews {point.clock * 1e9:g} and "
-                       f"{point.data * 1e9:g} ns: promised {offset * 1e9:.1f} ns "
-                       f"({'captures' if ok else 'does not capture'}), boundary between {fails * 1e9:.1f} and "
-                       f"{works * 1e9:.1f} ns")
-            margin, excess = margins(promised[value], brackets)
-            least_margin, greatest_excess = min(least_margin, margin), max(greatest_excess, excess)
+        middles = middle_loads(liberty.read_text(), min(loads.values()))
+        margins, excesses = [], []
+
+        # Search the boundary with max_capacitance, and race each middle load at its promise alone
+        for number, load_set in enumerate([loads] + [dict.fromkeys(loads, middle) for middle in middles]):
+            folder = run_context.folder / cell.name / f"loads{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            promised = promised_setups(cell.name, latch, liberty, load_set, folder)
+            for value in (1, 0):
+                race = Race(cell, latch, library, run_context, load_set, value, step)
+                (folder / f"race{value}.sp").write_text(race.deck())
+                spice_init(folder)
+                spice = Ngspice(folder / f"race{value}.sp", folder)
+                try:
+                    spice.run(["set wr_singlescale", "set wr_vecnames"])
+                    brackets, first = search(lambda offsets: race.run(spice, offsets), promised[value],
+                                             early=number > 0)
+                finally:
+                    spice.close()
+                for point, offset, (fails, works), ok in zip(POINTS, promised[value], brackets, first):
+                    found = "" if fails is None else f", boundary between {fails * 1e9:.1f} and {works * 1e9:.1f} ns"
+                    report(f"{cell.name} with {load_set[output] * 1e15:g} fF, data {'rising' if value else 'falling'}, "
+                           f"slews {point.clock * 1e9:g} and {point.data * 1e9:g} ns: promised {offset * 1e9:.1f} ns "
+                           f"({'captures' if ok else 'does not capture'}){found}")
+                margins.append(least_margin(promised[value], brackets))
+                if number == 0:
+                    excesses.append(greatest_excess(promised[value], brackets))
         short = cell.short
-        figure(f"{short}_setup_margin_ns", least_margin * 1e9)
-        figure(f"{short}_setup_excess_pct", greatest_excess * 100)
+        figure(f"{short}_setup_margin_ns", min(margins) * 1e9)
+        figure(f"{short}_setup_excess_pct", max(excesses) * 100)
 
 
 def main(arguments=None):

@@ -117,12 +117,12 @@ def test_a_promise_just_above_the_boundary_holds():
     promised = [boundary + 1e-9 for boundary in boundaries]
     calls = []
     brackets, first = capture.search(fake_race(boundaries, calls), promised)
-    margin, excess = capture.margins(promised, brackets)
+    margin, excess = capture.least_margin(promised, brackets), capture.greatest_excess(promised, brackets)
     print(f"{len(calls)} races, brackets {brackets}, margin {margin * 1e9:.2f} ns, excess {excess * 100:.2f}%")
     assert all(first) and len(calls) == 1 + capture.ROUNDS
     assert 0 <= margin <= 1e-9
     assert all(fails < boundary <= works for (fails, works), boundary in zip(brackets, boundaries))
-    assert 0 < excess < 0.05
+    assert 0 < excess <= 0.5 / 2 ** (capture.ROUNDS - 1) + 0.002
 
 
 def test_a_promise_just_below_the_boundary_fails():
@@ -130,7 +130,7 @@ def test_a_promise_just_below_the_boundary_fails():
     promised = list(boundaries)
     promised[2] = boundaries[2] - 1e-9
     brackets, first = capture.search(fake_race(boundaries, []), promised)
-    margin, _ = capture.margins(promised, brackets)
+    margin = capture.least_margin(promised, brackets)
     print(f"captured at the promise: {first}, margin {margin * 1e9:.2f} ns")
     assert first == [True, True, False, True]
     assert margin < 0
@@ -141,7 +141,7 @@ def test_a_short_table_shows_by_how_much():
     boundaries = [2000e-9] * 4
     promised = [660e-9, 900e-9, 910e-9, 1240e-9]
     brackets, first = capture.search(fake_race(boundaries, []), promised)
-    margin, excess = capture.margins(promised, brackets)
+    margin, excess = capture.least_margin(promised, brackets), capture.greatest_excess(promised, brackets)
     print(f"brackets {brackets}, margin {margin * 1e9:.1f} ns, excess {excess * 100:.1f}%")
     assert not any(first)
     resolution = (2 * 1320e-9 - 1320e-9) / 2 ** (capture.ROUNDS - 2)
@@ -153,7 +153,7 @@ def test_a_short_table_shows_by_how_much():
 def test_least_margin_and_greatest_excess_in_either_order(order):
     promised = [1000e-9, 1000e-9][::order]
     brackets = [(900e-9, 950e-9), (600e-9, 700e-9)][::order]
-    margin, excess = capture.margins(promised, brackets)
+    margin, excess = capture.least_margin(promised, brackets), capture.greatest_excess(promised, brackets)
     print(f"order {order}: margin {margin * 1e9:.1f} ns, excess {excess * 100:.1f}%")
     assert margin == pytest.approx(50e-9)
     assert excess == pytest.approx(0.4)
@@ -169,7 +169,23 @@ def test_no_bracket_fails():
 @pytest.mark.parametrize("promised, says", [([0.0, 1e-6], "not positive"), ([1e-6], "do not match")])
 def test_garbled_margins_fail(promised, says):
     with pytest.raises(BenchError, match=says):
-        capture.margins(promised, [(0.5e-6, 0.6e-6)] * 2)
+        capture.greatest_excess(promised, [(0.5e-6, 0.6e-6)] * 2)
+    if says == "do not match":
+        with pytest.raises(BenchError, match=says):
+            capture.least_margin(promised, [(0.5e-6, 0.6e-6)] * 2)
+
+
+def test_an_early_search_stops_where_every_copy_captures():
+    calls = []
+    brackets, first = capture.search(fake_race([600e-9] * 4, calls), [700e-9] * 4, early=True)
+    print(f"{len(calls)} race, brackets {brackets}")
+    assert len(calls) == 1 and all(first) and capture.least_margin([700e-9] * 4, brackets) == 0
+    with pytest.raises(BenchError, match="no failing end"):
+        capture.greatest_excess([700e-9] * 4, brackets)
+    calls = []
+    brackets, first = capture.search(fake_race([600e-9, 600e-9, 800e-9, 600e-9], calls), [700e-9] * 4, early=True)
+    print(f"one copy short: {len(calls)} races, margin {capture.least_margin([700e-9] * 4, brackets) * 1e9:.1f} ns")
+    assert len(calls) == 1 + capture.ROUNDS and capture.least_margin([700e-9] * 4, brackets) < 0
 
 
 @pytest.mark.parametrize("share, value, expected", [(0.29, 1, True), (0.31, 1, False), (0.29, 0, True),
@@ -208,6 +224,24 @@ def test_garbled_loads_fail(change, says):
     print(f"reading a Liberty text changed to fail with {says!r}")
     with pytest.raises(BenchError, match=says):
         capture.output_loads(text, "rampart_dlat_1", ("Q", "Q_N"))
+
+
+def test_middle_loads_of_the_index():
+    text = LIBRARY.read_text()
+    found = capture.middle_loads(text, 64e-15)
+    print(f"middle loads below 64 fF: {[round(load * 1e15, 2) for load in found]} fF")
+    assert found == pytest.approx([2.5e-15, 10e-15, 40e-15])
+    assert capture.middle_loads(text, 30e-15) == pytest.approx([2.5e-15, 10e-15])
+    assert capture.middle_loads(text.replace("loaded_constraint_template", "other_template"), 64e-15) == []
+
+
+@pytest.mark.parametrize("index, says", [('"1, 4, x, 64"', "no readable index_3"), ('"1, 16, 4, 64"', "does not rise"),
+                                         ('"1"', "does not rise")])
+def test_a_garbled_load_index_fails(index, says):
+    text = re.sub(r'index_3 \("[^"]*"\)', f"index_3 ({index})", LIBRARY.read_text(), count=1)
+    print(f"reading a load index of {index}")
+    with pytest.raises(BenchError, match=says):
+        capture.middle_loads(text, 64e-15)
 
 
 def test_a_corner_with_no_library_fails(tmp_path):

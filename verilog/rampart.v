@@ -103,10 +103,10 @@ module rampart_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
     (D_N => Q_N) = (1033.9, 596.0);
     (CLK => Q_N) = (1102.6, 698.8);
     (CLK_N => Q_N) = (1102.6, 698.8);
-    $setuphold(negedge CLK, D, 652.0, -376.5);
-    $setuphold(posedge CLK_N, D, 652.0, -376.5);
-    $setuphold(negedge CLK, D_N, 658.9, -439.5);
-    $setuphold(posedge CLK_N, D_N, 658.9, -439.5);
+    $setuphold(negedge CLK, D, 659.7, -376.5);
+    $setuphold(posedge CLK_N, D, 659.7, -376.5);
+    $setuphold(negedge CLK, D_N, 665.7, -439.5);
+    $setuphold(posedge CLK_N, D_N, 665.7, -439.5);
   endspecify
 endmodule
 

@@ -8,7 +8,8 @@ transient moves one input pair with one slew, so it gives a whole row of
 four loads of every table that the move reaches (R10). A latch also has its
 clock arcs, and its setup and hold against the closing clock edge, which a
 search with a fixed number of steps finds for the four points of a two by
-two table at once. ngspice runs in pipe mode, so that one session serves
+two table at once. Its setup is searched with each load of the delay tables
+on both outputs, and with the load halfway between each two. ngspice runs in pipe mode, so that one session serves
 every transient and the search. A flip-flop has its clock arcs from the
 rising edge, its clear arcs from a stored 1 in both clock phases, and its
 setup and hold and its recovery and removal against the rising clock edge.
@@ -51,6 +52,13 @@ CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
 SEARCH_STEPS = 6
 SETUP_STEPS = 9
 RACE_SETTLE = 20e-6
+
+# Steps of a search at the middle load between two of a latch's setup loads, and how far its
+# bracket reaches beyond its failing and working ends, as a share of their distance and at least,
+# in case a race ends otherwise near an end
+MIDDLE_STEPS = 6
+MIDDLE_ROOM = 0.1
+MIDDLE_ROOM_LEAST = 10e-9
 
 # How far a flip-flop's searches reach either way beyond half the two ramps, in its slowest delay
 # from the clock or the clear at the first slew and load. On the extracted DFFR that delay is the
@@ -595,10 +603,9 @@ class Session:
         they drive. Its setup is searched at every load of the delay tables,
         on both outputs at once, as a table of 2 by 2 by the loads, and its
         hold with the least load, where a late data edge moves the outputs
-        most. Each setup search is centred on the data's delay to the outputs
-        at its load, and takes more steps. A flip-flop's data and clear meet the clock in
-        its master, whose load is inside the cell, so every copy of its races
-        carries the least load.
+        most. A flip-flop's data and clear meet the clock in its master, whose
+        load is inside the cell, so every copy of its races carries the least
+        load.
         """
         points = [(clock, slew) for clock in CONSTRAINT_SLEWS for slew in CONSTRAINT_SLEWS]
         reach = [CONSTRAINT_REACH + (clock + slew) * RAMP_PER_SLEW for clock, slew in points]
@@ -606,19 +613,13 @@ class Session:
         if self.cell.latch:
             data = self.cell.latch["data"]
             delays = self._data_delays(tables)
-            for kind in ("setup", "hold"):
-                for value in (1, 0):
+            for value in (1, 0):
 
-                    # Store the new value for setup and keep the old one for hold
-                    edge = value if kind == "setup" else 1 - value
-                    layers = []
-                    for column, load in enumerate(LOADS if kind == "setup" else LOADS[:1]):
-                        centre, steps = (delays[column], SETUP_STEPS) if kind == "setup" else (0.0, SEARCH_STEPS)
-                        table, _ = self._search(
-                            lambda offsets: self._race(spice, kind, value, offsets, points, load), reach,
-                            f"{kind} of {data}={value} with {load * 1e15:g} fF", points, centre=centre, steps=steps)
-                        layers.append(table)
-                    found[(kind, edge)] = np.stack(layers, axis=-1) if kind == "setup" else layers[0]
+                # Store the new value for setup, at every load, and keep the old one for hold
+                found[("setup", value)] = self._loaded_setup(spice, value, points, reach, delays)
+                found[("hold", 1 - value)], _ = self._search(
+                    lambda offsets: self._race(spice, "hold", value, offsets, points), reach,
+                    f"hold of {data}={value}", points)
             return found
 
         # Judge setup and hold on the data's race, and recovery and removal on the clear's
@@ -645,9 +646,12 @@ class Session:
         since a band where neither works, as a glitch of a removal, parts them.
         A race mostly ends plainly on one side, so the secant takes each score
         as a share of its room on its own side, and its guess between two plain
-        ends is a halving. The brackets reach either way from the centre.
+        ends is a halving. The brackets reach either way from the centre, one
+        for every copy or each copy's own.
         """
-        low, high = [centre - distance for distance in reach], [centre + distance for distance in reach]
+        centres = list(centre) if np.ndim(centre) else [centre] * len(points)
+        low = [middle - distance for middle, distance in zip(centres, reach)]
+        high = [middle + distance for middle, distance in zip(centres, reach)]
         ends = {"low": race(low), "high": race(high)}
         for number, (fails, works) in enumerate(zip(ends["low"], ends["high"])):
             if fails[0] >= 0 or works[0] <= 0 or both and (fails[1] <= 0 or works[1] >= 0):
@@ -680,6 +684,56 @@ class Session:
         first = np.array([bracket[1] for bracket in brackets[0]]).reshape(shape)
         second = np.array([bracket[0] for bracket in brackets[-1]]).reshape(shape)
         return first, second
+
+    def _loaded_setup(self, spice, value, points, reach, delays):
+        """Return a latch's setup of one data edge as a table of 2 by 2 by the loads, which OpenSTA's
+        straight line between two loads does not leave short of the boundary.
+
+        Each load's search is centred on the data's delay at that load, and
+        its entry is the working end of its last bracket plus that bracket's
+        width. The boundary rises with the load along a curve that bends down,
+        so the line between two loads can pass below it. One race at the
+        middle load of each pair puts each copy on the line between the two
+        working ends. Where every copy captures there, the added widths keep
+        the line above the curve all along the pair, even where it meets the
+        curve at a slant. Where a copy does not capture, a search between the
+        line and the heavier load's working end finds how far the boundary lies
+        above the line, and both ends of the pair are raised by that much and
+        by the width of the search's last bracket.
+        """
+        data = self.cell.latch["data"]
+        works, fails = [], []
+        for column, load in enumerate(LOADS):
+            high, low = self._search(lambda offsets: self._race(spice, "setup", value, offsets, points, load), reach,
+                                     f"setup of {data}={value} with {load * 1e15:g} fF", points,
+                                     centre=delays[column], steps=SETUP_STEPS)
+            works.append(high.ravel())
+            fails.append(low.ravel())
+        table = np.stack([2 * high - low for high, low in zip(works, fails)], axis=-1)
+        raised = np.zeros_like(table)
+        for column in range(len(LOADS) - 1):
+
+            # Race the line between the two working ends at the middle load
+            middle = (LOADS[column] + LOADS[column + 1]) / 2
+            line = (works[column] + works[column + 1]) / 2
+            kept = np.array([scores[0] > 0 for scores in self._race(spice, "setup", value, list(line), points, middle)])
+            if kept.all():
+                continue
+
+            # Search the middle's boundary where a copy did not capture, and raise the pair's ends
+            low = np.where(kept, fails[column], line)
+            high = works[column + 1]
+            width = high - low
+            found, missed = self._search(lambda offsets: self._race(spice, "setup", value, offsets, points, middle),
+                                         list(width / 2 + MIDDLE_ROOM * width + MIDDLE_ROOM_LEAST),
+                                         f"setup of {data}={value} with {middle * 1e15:g} fF", points,
+                                         centre=list((high + low) / 2), steps=MIDDLE_STEPS)
+            above = 2 * found.ravel() - missed.ravel() - (table[:, column] + table[:, column + 1]) / 2
+            short = np.where(kept, 0.0, above)
+            for end in (column, column + 1):
+                raised[:, end] = np.maximum(raised[:, end], short)
+        shape = (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS), len(LOADS))
+        return (table + raised).reshape(shape)
 
     def _data_delays(self, tables):
         """Return a latch's greatest delay from its data to an output at the first slew, at each load."""
