@@ -9,11 +9,12 @@ four loads of every table that the move reaches (R10). A latch also has its
 clock arcs, and its setup and hold against the closing clock edge, which a
 search with a fixed number of steps finds for the four points of a two by
 two table at once. Its setup is searched with each load of the delay tables
-on both outputs, and with the load halfway between each two. ngspice runs in pipe mode, so that one session serves
-every transient and the search. A flip-flop has its clock arcs from the
-rising edge, its clear arcs from a stored 1 in both clock phases, and its
-setup and hold and its recovery and removal against the rising clock edge.
-Each pair of these comes from one search, since both judge the same race.
+on both outputs, and with the load halfway between each two. ngspice runs
+in pipe mode, so that one session serves every transient and the search. A
+flip-flop has its clock arcs from the rising edge, its clear arcs from a
+stored 1 in both clock phases, and its setup and hold and its recovery and
+removal against the rising clock edge. Each pair of these comes from one
+search, since both judge the same race.
 Its trials start at rest with 0 stored, which the deck holds on each copy's
 outputs while ngspice finds the operating point, so that the master holds a
 settled old value at every race. The session loads two circuits, the four
