@@ -42,13 +42,10 @@ from pathlib import Path
 from rampart.bench import (CONFIGURATION, BenchError, alone_context, configuration, context, figure,
                            input_levels, logic_cells, netlist_cells, report)
 from rampart.characterise.measure import MeasureError
-from rampart.characterise.session import (CONSTRAINT_SLEWS, OPTIONS, RAMP_PER_SLEW, Ngspice, SessionError,
-                                          fixture_copy, read_waves, spice_init)
+from rampart.characterise.session import (CONSTRAINT_SLEWS, FINAL_SHARE, OPTIONS, RAMP_PER_SLEW, Ngspice,
+                                          SessionError, fixture_copy, read_waves, spice_init)
 from rampart.characterise.verilog import VerilogError, children, read_groups
 from rampart.functions import LATCHES
-
-# A copy captures when each output ends within this share of the swing of its new level
-FINAL_SHARE = 0.3
 
 # Races after the first at the promised setup: each widens a bracket that lacks an end, or halves it
 ROUNDS = 4
@@ -92,9 +89,8 @@ def corner_library(corner, path=CONFIGURATION):
     return library
 
 
-def output_loads(text, cell, outputs):
-    """Return {output rail: max_capacitance in F} of a cell in a Liberty text in fF and ns, the units in
-    which OpenSTA's report is read."""
+def read_library(text):
+    """Return the library group of a Liberty text in ns and fF, the units in which OpenSTA's report is read."""
     try:
         library = read_groups(text)
     except VerilogError as error:
@@ -104,6 +100,11 @@ def output_loads(text, cell, outputs):
     if library[2].get("capacitive_load_unit") != [["1", "ff"]]:
         raise BenchError(f"the Liberty file's capacitive_load_unit is {library[2].get('capacitive_load_unit')}, "
                          f"not 1 ff")
+    return library
+
+
+def output_loads(library, cell, outputs):
+    """Return {output rail: max_capacitance in F} of a cell in a library group."""
     groups = [group for group in children(library, "cell") if group[1] == cell]
     if len(groups) != 1:
         raise BenchError(f"the Liberty file holds no single cell {cell}")
@@ -385,17 +386,13 @@ def greatest_excess(promised, brackets):
     return max((offset - fails) / offset for offset, (fails, _) in zip(promised, brackets))
 
 
-def middle_loads(text, limit):
+def middle_loads(library, limit):
     """Return the loads halfway between the entries of the setup tables' load index, below a limit.
 
     OpenSTA reads a setup between two loads of the index on a straight
-    line, which is furthest from the boundary near their middle. A Liberty
-    text with no loaded_constraint_template has no such loads.
+    line, which is furthest from the boundary near their middle. A library
+    with no loaded_constraint_template has no such loads.
     """
-    try:
-        library = read_groups(text)
-    except VerilogError as error:
-        raise BenchError(f"cannot read the Liberty file: {error}") from error
     templates = [group for group in children(library, "lu_table_template")
                  if group[1] == "loaded_constraint_template"]
     if not templates:
@@ -423,13 +420,14 @@ def capture(run_context, library=None, subcircuits=None, settings=CONFIGURATION)
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{settings} gives no readable [library] step_ns: {error}") from error
     liberty = corner_library(run_context.corner, settings)
+    parsed = read_library(liberty.read_text())
     for cell in cells:
         latch = LATCHES[cell.name]
         output = latch["output"]
-        loads = output_loads(liberty.read_text(), cell.name, (output, f"{output}_N"))
+        loads = output_loads(parsed, cell.name, (output, f"{output}_N"))
         shown = ", ".join(f"{rail} {load * 1e15:g} fF" for rail, load in loads.items())
         report(f"{cell.name} at {run_context.corner}: loads of {shown}")
-        middles = middle_loads(liberty.read_text(), min(loads.values()))
+        middles = middle_loads(parsed, min(loads.values()))
         margins, excesses = [], []
 
         # Search the boundary with max_capacitance, and race each middle load at its promise alone

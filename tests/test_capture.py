@@ -203,7 +203,7 @@ def test_captured_within_thirty_percent(share, value, expected):
 # Committed Liberty
 
 def test_loads_of_the_outputs():
-    loads = capture.output_loads(LIBRARY.read_text(), "rampart_dlat_1", ("Q", "Q_N"))
+    loads = capture.output_loads(capture.read_library(LIBRARY.read_text()), "rampart_dlat_1", ("Q", "Q_N"))
     print(f"max_capacitance: {loads}")
     assert set(loads) == {"Q", "Q_N"} and all(0 < load <= LOADS[-1] * 1.0001 for load in loads.values())
 
@@ -223,16 +223,17 @@ def test_garbled_loads_fail(change, says):
     text = change(text[:start], text[start:])
     print(f"reading a Liberty text changed to fail with {says!r}")
     with pytest.raises(BenchError, match=says):
-        capture.output_loads(text, "rampart_dlat_1", ("Q", "Q_N"))
+        capture.output_loads(capture.read_library(text), "rampart_dlat_1", ("Q", "Q_N"))
 
 
 def test_middle_loads_of_the_index():
     text = LIBRARY.read_text()
-    found = capture.middle_loads(text, 64e-15)
+    found = capture.middle_loads(capture.read_library(text), 64e-15)
     print(f"middle loads below 64 fF: {[round(load * 1e15, 2) for load in found]} fF")
     assert found == pytest.approx([2.5e-15, 10e-15, 40e-15])
-    assert capture.middle_loads(text, 30e-15) == pytest.approx([2.5e-15, 10e-15])
-    assert capture.middle_loads(text.replace("loaded_constraint_template", "other_template"), 64e-15) == []
+    assert capture.middle_loads(capture.read_library(text), 30e-15) == pytest.approx([2.5e-15, 10e-15])
+    other = capture.read_library(text.replace("loaded_constraint_template", "other_template"))
+    assert capture.middle_loads(other, 64e-15) == []
 
 
 @pytest.mark.parametrize("index, says", [('"1, 4, x, 64"', "no readable index_3"), ('"1, 16, 4, 64"', "does not rise"),
@@ -241,7 +242,7 @@ def test_a_garbled_load_index_fails(index, says):
     text = re.sub(r'index_3 \("[^"]*"\)', f"index_3 ({index})", LIBRARY.read_text(), count=1)
     print(f"reading a load index of {index}")
     with pytest.raises(BenchError, match=says):
-        capture.middle_loads(text, 64e-15)
+        capture.middle_loads(capture.read_library(text), 64e-15)
 
 
 def test_a_corner_with_no_library_fails(tmp_path):
@@ -284,7 +285,7 @@ def test_opensta_applies_the_greater_load(tmp_path, loads, column):
 
 def test_opensta_setup_grows_with_the_load(tmp_path):
     """From one BUF input to max_capacitance, OpenSTA's least setup at each point grows with the load."""
-    loads = capture.output_loads(LIBRARY.read_text(), "rampart_dlat_1", ("Q", "Q_N"))
+    loads = capture.output_loads(capture.read_library(LIBRARY.read_text()), "rampart_dlat_1", ("Q", "Q_N"))
     steps = np.linspace(2.68e-15, min(loads.values()), 5)
     found = []
     for number, load in enumerate(steps):
@@ -293,3 +294,17 @@ def test_opensta_setup_grows_with_the_load(tmp_path):
         found.append(promised[1] + promised[0])
         print(f"{load * 1e15:.1f} fF: {', '.join(f'{value * 1e9:.0f}' for value in found[-1])} ns")
     assert (np.diff(np.array(found), axis=0) > 0).all()
+
+
+def test_a_table_without_its_output_is_read_at_no_load(tmp_path):
+    """A case that must fail: a copy of the committed Liberty whose setup groups name no related_output_pin.
+    OpenSTA then takes no load for the third index and reads less than the 1 fF entry with 64 fF on Q."""
+    copy = tmp_path / "unrelated.lib"
+    copy.write_text(re.sub(r'\n\s*related_output_pin : "Q(_N)?";', "", LIBRARY.read_text()))
+    promised = capture.promised_setups("rampart_dlat_1", LATCH, copy, {"Q": LOADS[-1], "Q_N": LOADS[-1]},
+                                       tmp_path / "sta")
+    entries = table_entries(LIBRARY, "D", "CLK", "Q", "setup_falling").reshape(
+        len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS), len(LOADS))
+    print(f"without related_output_pin: OpenSTA {promised[1][0] * 1e9:.2f} ns with 64 fF, table at 1 fF "
+          f"{entries[0, 0, 0] * 1e9:.2f} ns and at 64 fF {entries[0, 0, -1] * 1e9:.2f} ns")
+    assert promised[1][0] < entries[0, 0, 0]

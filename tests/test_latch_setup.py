@@ -192,3 +192,25 @@ def test_the_library_holds_the_loaded_template():
     print(block)
     assert "variable_3 : related_out_total_output_net_capacitance;" in block
     assert f'index_3 ("{", ".join(f"{load * 1e15:g}" for load in LOADS)}");' in block
+
+
+def test_a_middle_race_that_always_captures_leaves_the_line_short():
+    """A case that must fail: with a middle race that reports a capture wherever it stands, no pair is
+    raised, and OpenSTA's line falls short of the bending boundary between 16 and 64 fF where the
+    added bracket widths are narrower than the bend."""
+    calls = []
+    session = owner(calls)
+    honest = session._race
+
+    def lying(spice, kind, value, offsets, points, load=LOADS[0]):
+        if kind == "setup" and load not in LOADS:
+            return [(FINAL_SHARE + 0.07,)] * len(offsets)
+        return honest(spice, kind, value, offsets, points, load)
+
+    session._race = lying
+    delays = [600e-9 + PER_FARAD * load for load in LOADS]
+    rows = Session.constraints(session, None, delay_tables(delays))[("setup", 1)].reshape(len(POINTS), len(LOADS))
+    middle = (LOADS[-2] + LOADS[-1]) / 2
+    short = [boundary(number, middle) - interpolated(rows[number], middle) for number in range(len(POINTS))]
+    print(f"short at {middle * 1e15:g} fF with a lying middle race: {[round(value * 1e9, 1) for value in short]} ns")
+    assert max(short) > 20e-9
