@@ -346,7 +346,7 @@ The reviewer also ran, with no problem found, all eight input states of FA at th
 Found in use
 ------------
 
-This finding came from reading the views in OpenSTA, not from a review.
+These findings came from reading the views in OpenSTA, not from a review.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,8 @@ This finding came from reading the views in OpenSTA, not from a review.
      - serious
      - setup tables indexed by each output's load, checked halfway between loads
      - rows ``dlat_setup_margin`` and ``dlat_setup_excess``
+   * - U2
+     - OpenSTA 3.1.0 kept DLAT's setup of 675.7 ns after 20 more BUF loads were connected to Q and Q_N in the same session, against 1762.4 ns in a new session, at tt, 27 C
+     - moderate
+     - the README tells you to set every load before the first report and to time again in a new session after a change
+     - listed miss ``test_opensta_setup_follows_a_later_load``

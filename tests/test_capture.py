@@ -6,6 +6,7 @@ dlat_setup_margin and dlat_setup_excess.
 """
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -308,3 +309,37 @@ def test_a_table_without_its_output_is_read_at_no_load(tmp_path):
     print(f"without related_output_pin: OpenSTA {promised[1][0] * 1e9:.2f} ns with 64 fF, table at 1 fF "
           f"{entries[0, 0, 0] * 1e9:.2f} ns and at 64 fF {entries[0, 0, -1] * 1e9:.2f} ns")
     assert promised[1][0] < entries[0, 0, 0]
+
+
+def setups_after_a_later_load(folder, first, later):
+    """Report every setup edge with `first` on Q and Q_N, set `later` on both in the same OpenSTA session and
+    report again; return the second reading as {data value: [setup at each point]}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, script = capture.sta_script("rampart_dlat_1", LATCH, LIBRARY, {"Q": first, "Q_N": first})
+    lines = script.splitlines()
+    reports = lines[next(index for index, line in enumerate(lines) if line.startswith('puts "point')):]
+
+    # Move every output's load after the first reports
+    loads = [f"set_load {later * 1e15:g} [get_ports {{q{number} q_n{number}}}]"
+             for number in range(len(capture.POINTS))]
+    (folder / "capture.v").write_text(netlist)
+    (folder / "capture.tcl").write_text("\n".join(lines + ['puts "later loads"'] + loads + reports) + "\n")
+    print(f"running sta on {folder / 'capture.tcl'}: {first * 1e15:g} fF, then {later * 1e15:g} fF")
+    result = subprocess.run(["sta", "-no_init", "-exit", "capture.tcl"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0 and "later loads" in result.stdout, f"sta failed: {result.stderr[-500:]}"
+    setups = capture.read_setups(result.stdout.split("later loads", 1)[1], LATCH)
+    return {value: [capture.promise(setups[number, value]) for number in range(len(capture.POINTS))]
+            for value in (1, 0)}
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 keeps the latch's setup from its first timing, so a set_load "
+                                       "after the first report leaves the 1 fF setup (README, Static timing)")
+def test_opensta_setup_follows_a_later_load(tmp_path):
+    """With 1 fF on Q and Q_N, then 64 fF in the same session, OpenSTA should read what a new session reads
+    with 64 fF."""
+    later = setups_after_a_later_load(tmp_path / "later", LOADS[0], LOADS[-1])
+    fresh = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, {"Q": LOADS[-1], "Q_N": LOADS[-1]},
+                                    tmp_path / "fresh")
+    print(f"D rising at the first slews: {later[1][0] * 1e9:.1f} ns after a later 64 fF, "
+          f"{fresh[1][0] * 1e9:.1f} ns in a new session")
+    assert later == pytest.approx(fresh, abs=0.01e-9)
