@@ -366,4 +366,4 @@ These findings came from reading the views in OpenSTA, not from a review.
      - OpenSTA 3.1.0 kept DLAT's setup of 675.7 ns after 20 more BUF loads were connected to Q and Q_N in the same session, against 1762.4 ns in a new session, at tt, 27 C
      - moderate
      - the README tells you to set every load before the first report and to time again in a new session after a change
-     - listed miss ``test_opensta_setup_follows_a_later_load``
+     - listed miss ``test_opensta_setup_follows_a_later_load``, and ``test_a_later_parasitics_file_moves_the_setup``

@@ -6,7 +6,6 @@ dlat_setup_margin and dlat_setup_excess.
 """
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -311,35 +310,76 @@ def test_a_table_without_its_output_is_read_at_no_load(tmp_path):
     assert promised[1][0] < entries[0, 0, 0]
 
 
-def setups_after_a_later_load(folder, first, later):
-    """Report every setup edge with `first` on Q and Q_N, set `later` on both in the same OpenSTA session and
-    report again; return the second reading as {data value: [setup at each point]}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist, script = capture.sta_script("rampart_dlat_1", LATCH, LIBRARY, {"Q": first, "Q_N": first})
-    lines = script.splitlines()
-    reports = lines[next(index for index, line in enumerate(lines) if line.startswith('puts "point')):]
+def after_first_reports(change):
+    """Return a stand-in for capture.sta_script that reports every setup edge with 1 fF on Q and Q_N, runs the
+    Tcl lines that change(loads) gives in the same session, and reports every edge again.
 
-    # Move every output's load after the first reports
-    loads = [f"set_load {later * 1e15:g} [get_ports {{q{number} q_n{number}}}]"
-             for number in range(len(capture.POINTS))]
-    (folder / "capture.v").write_text(netlist)
-    (folder / "capture.tcl").write_text("\n".join(lines + ['puts "later loads"'] + loads + reports) + "\n")
-    print(f"running sta on {folder / 'capture.tcl'}: {first * 1e15:g} fF, then {later * 1e15:g} fF")
-    result = subprocess.run(["sta", "-no_init", "-exit", "capture.tcl"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0 and "later loads" in result.stdout, f"sta failed: {result.stderr[-500:]}"
-    setups = capture.read_setups(result.stdout.split("later loads", 1)[1], LATCH)
-    return {value: [capture.promise(setups[number, value]) for number in range(len(capture.POINTS))]
-            for value in (1, 0)}
+    The first reports carry another heading, so that read_setups reads only the second.
+    """
+    plain = capture.sta_script
+
+    def script(cell, latch, library, loads):
+        netlist, text = plain(cell, latch, library, {"Q": LOADS[0], "Q_N": LOADS[0]})
+        lines = text.splitlines()
+        start = next(index for index, line in enumerate(lines) if line.startswith('puts "point'))
+        first = [line.replace('puts "point', 'puts "first point', 1) for line in lines[start:]]
+        return netlist, "\n".join(lines[:start] + first + change(loads) + lines[start:]) + "\n"
+    return script
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 keeps the latch's setup from its first timing, so a set_load "
-                                       "after the first report leaves the 1 fF setup (README, Static timing)")
-def test_opensta_setup_follows_a_later_load(tmp_path):
-    """With 1 fF on Q and Q_N, then 64 fF in the same session, OpenSTA should read what a new session reads
-    with 64 fF."""
-    later = setups_after_a_later_load(tmp_path / "later", LOADS[0], LOADS[-1])
-    fresh = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, {"Q": LOADS[-1], "Q_N": LOADS[-1]},
-                                    tmp_path / "fresh")
-    print(f"D rising at the first slews: {later[1][0] * 1e9:.1f} ns after a later 64 fF, "
+def later_loads(loads):
+    """Return the set_load lines of every copy's outputs."""
+    return [f"set_load {loads[rail] * 1e15:g} [get_ports {rail.lower()}{number}]"
+            for number in range(len(capture.POINTS)) for rail in ("Q", "Q_N")]
+
+
+def parasitics(folder, short=0.0):
+    """Return the change that writes a SPEF with each copy's output load, less short, on its net alone, and
+    reads it."""
+    def change(loads):
+        lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "capture"', '*DATE ""', '*VENDOR ""', '*PROGRAM ""',
+                 '*VERSION ""', '*DESIGN_FLOW ""', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+                 "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
+        for number in range(len(capture.POINTS)):
+            for rail in ("Q", "Q_N"):
+                net, load = f"{rail.lower()}{number}", (loads[rail] - short) * 1e15
+                lines += [f"*D_NET {net} {load:g}", "*CONN", f"*P {net} O", f"*I u{number}:{rail} O", "*CAP",
+                          f"1 u{number}:{rail} {load:g}", "*END", ""]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "capture.spef").write_text("\n".join(lines))
+        return ["read_spef capture.spef"]
+    return change
+
+
+def later_and_fresh(folder, change):
+    """Return OpenSTA's setups at every point, D rising and then falling, with 64 fF brought in by change after
+    the first reports, and in a new session."""
+    loads = {"Q": LOADS[-1], "Q_N": LOADS[-1]}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(capture, "sta_script", after_first_reports(change))
+        later = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, loads, folder / "later")
+    fresh = capture.promised_setups("rampart_dlat_1", LATCH, LIBRARY, loads, folder / "fresh")
+    print(f"D rising at the first slews: {later[1][0] * 1e9:.1f} ns after 1 fF and the change, "
           f"{fresh[1][0] * 1e9:.1f} ns in a new session")
+    return later[1] + later[0], fresh[1] + fresh[0]
+
+
+def test_a_later_parasitics_file_moves_the_setup(tmp_path):
+    """OpenSTA times the latch again when it reads parasitics after the first report, so the second reading of
+    the stand-in script is that of a new session. This shows that the listed miss below reads its second report."""
+    later, fresh = later_and_fresh(tmp_path, parasitics(tmp_path / "later"))
+    assert later == pytest.approx(fresh, abs=0.01e-9)
+
+
+def test_parasitics_one_femtofarad_short_give_another_setup(tmp_path):
+    """A case that must fail: a parasitics file 1 fF short of the new session's load reads another setup."""
+    later, fresh = later_and_fresh(tmp_path, parasitics(tmp_path / "later", short=1e-15))
+    assert later != pytest.approx(fresh, abs=0.01e-9)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="OpenSTA 3.1.0 keeps the latch's setup from its first timing, so a set_load after the first "
+                          "report leaves the 1 fF setup (README, Static timing)")
+def test_opensta_setup_follows_a_later_load(tmp_path):
+    later, fresh = later_and_fresh(tmp_path, later_loads)
     assert later == pytest.approx(fresh, abs=0.01e-9)

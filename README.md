@@ -43,7 +43,7 @@ The sign-off's routed check compares each cell in that GDS with the cell as draw
 
 The Liberty files describe each pair by its true rail and give the complement its own arcs. The latch's two groups name both rails of its enable and its data, `CLK & !CLK_N` and `D & !D_N`, which equal CLK and D for the legal, complementary inputs. OpenSTA then builds latch arcs from D, D_N, CLK and CLK_N, keeps the negative sense from D to Q_N and from D_N to Q, and runs no combinational path through the latch. It reports DLAT as a negative level-sensitive latch on CLK_N, so define your clock on the nets of both rails. DFFR's two flip-flop groups name both rails of its data, clock and reset in the same way, `D & !D_N`, `CLK & !CLK_N` and `RST & !RST_N`, the second group driving Q_N with a preset. OpenSTA then builds clock arcs from CLK and CLK_N to Q, clear arcs from RST and RST_N, setup and hold of D and D_N, and recovery and removal of RST and RST_N, all against the rising edge of CLK, and no path through the flip-flop. Each output's max_capacitance keeps its transition within the library's greatest slew at its corner. `tests/test_sta.py` reads the committed Liberty in OpenSTA with a small netlist of DLAT and DFFR and checks these arcs. FA's carry output is not free of hazards (design review D5), so do not time a clock or a reset from CO.
 
-The latch keeps the new value only once Q and Q_N have crossed, which takes longer the more they drive. Its setup tables were characterised with 1, 4, 16 and 64 fF on both Q and Q_N, over which the setup of a rising D at the first slews grows from 652 to 660 ns to 1980 to 1995 ns at the six corners (`make characterise`), and its hold tables with 1 fF, where a late data edge moves the outputs most. Each setup entry is also raised where the latch needs more at a load halfway between two of the tables' loads than the straight line that OpenSTA reads there. Each setup group names Q or Q_N as its `related_output_pin`, so OpenSTA looks up the load on that output and holds the data to the greater of the two. OpenSTA 3.1.0 reads that load when it first times the latch and keeps the setup found then, so a later `set_load` on Q or Q_N, or a cell connected to them with `connect_pin`, leaves the setup of the first loads. OpenROAD 26Q2 does the same. Set every load and read the parasitics before the first report, and time the design again in a new session after the netlist or a load changes. `tests/test_capture.py` keeps this as a listed miss. The Verilog model's `$setuphold` takes the 1 fF entry. The capture bench, `python -m rampart.capture`, races the extracted latch against the setup that OpenSTA reads with max_capacitance, and with each load halfway between two of the tables' loads, on both outputs, at every corner of the sign-off (rows `dlat_setup_margin` and `dlat_setup_excess`).
+The latch keeps the new value only once Q and Q_N have crossed, which takes longer the more they drive. Its setup tables were characterised with 1, 4, 16 and 64 fF on both Q and Q_N, over which the setup of a rising D at the first slews grows from 652 to 660 ns to 1980 to 1995 ns at the six corners (`make characterise`), and its hold tables with 1 fF, where a late data edge moves the outputs most. Each setup entry is also raised where the latch needs more at a load halfway between two of the tables' loads than the straight line that OpenSTA reads there. Each setup group names Q or Q_N as its `related_output_pin`, so OpenSTA looks up the load on that output and holds the data to the greater of the two. OpenSTA 3.1.0 reads that load when it first times the latch and keeps the setup found then, so a later `set_load` on Q or Q_N, or a cell connected to them with `connect_pin`, leaves the setup of the first loads. OpenROAD 26Q2 does the same. Reading parasitics with `read_spef` times the latch again. Set every load before the first report, and time the design again in a new session after the netlist or a load changes. `tests/test_capture.py` keeps the later `set_load` as a listed miss and checks the later `read_spef`. The Verilog model's `$setuphold` takes the 1 fF entry. The capture bench, `python -m rampart.capture`, races the extracted latch against the setup that OpenSTA reads with max_capacitance, and with each load halfway between two of the tables' loads, on both outputs, at every corner of the sign-off (rows `dlat_setup_margin` and `dlat_setup_excess`).
 
 ## Hardening
 
